@@ -20,7 +20,61 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@
 
 # CONTROLLER
-controller:
+CTRL := build/ctrl
+STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
+STDCELL_TYP := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+LOGIC_BENCH := tb/ring_controller_tb.sv tb/ring_reference.sv
+STA_slow := slow_1p08V_125C
+STA_fast := fast_1p32V_m40C
+
+.PHONY: logic_gates
+
+controller: $(CTRL)/ring_controller.v $(CTRL)/ctrl_gates.spice $(CTRL)/dldo_ctrl_cosim.vvp \
+  $(CTRL)/logic_rtl.vvp $(CTRL)/logic_gates.vvp $(CTRL)/ring_controller.sdf \
+  $(CTRL)/sta_slow.txt $(CTRL)/sta_fast.txt
+
+logic: $(CTRL)/logic_rtl.vvp
+	vvp -n $<
+
+# The zero-delay kit models let the gated ring clock race the decision
+# register, so the gate-level run takes typical delays from SDF.
+logic_gates: $(CTRL)/logic_gates.vvp $(CTRL)/ring_controller.sdf
+	vvp -n $< > $(CTRL)/logic_gates.log 2>&1
+	grep -E '^(failures|unknown_outputs) = ' $(CTRL)/logic_gates.log
+
+$(CTRL)/logic_rtl.vvp: $(LOGIC_BENCH) rtl/ring_controller.sv tb/sg13g2_lgcp_1.v
+	@mkdir -p $(CTRL)
+	iverilog -g2012 -o $@ $^
+
+$(CTRL)/logic_gates.vvp: $(LOGIC_BENCH) tb/gate_timing.sv $(CTRL)/ring_controller.v
+	iverilog -g2012 -gspecify -ginterconnect -o $@ $^ $(STDCELL_VERILOG) 2> $(CTRL)/logic_gates_compile.log \
+	  || { cat $(CTRL)/logic_gates_compile.log; exit 1; }
+
+$(CTRL)/dldo_ctrl_cosim.vvp: tb/dldo_ctrl_cosim.sv rtl/ring_controller.sv tb/sg13g2_lgcp_1.v
+	@mkdir -p $(CTRL)
+	iverilog -g2012 -o $@ $^
+
+$(CTRL)/ring_controller_mapped.v: rtl/ring_controller.sv flow/ctrl_synth.tcl
+	@mkdir -p $(CTRL)
+	yosys -q -l $(CTRL)/synth.log -c flow/ctrl_synth.tcl
+
+$(CTRL)/ring_controller.v: $(CTRL)/ring_controller_mapped.v flow/ctrl_repair.tcl flow/ctrl.sdc
+	openroad -no_init -exit flow/ctrl_repair.tcl > $(CTRL)/repair.log 2>&1 \
+	  || { tail -20 $(CTRL)/repair.log; exit 1; }
+
+$(CTRL)/ring_controller.sdf: $(CTRL)/ring_controller.v flow/ctrl_sdf.tcl flow/ctrl.sdc
+	sta -no_init -exit flow/ctrl_sdf.tcl > $(CTRL)/sdf.log 2>&1 || { cat $(CTRL)/sdf.log; exit 1; }
+	grep -v -E '^ \((VOLTAGE|TEMPERATURE) ' $(CTRL)/ring_controller_all.sdf > $@
+
+$(CTRL)/ring_controller.json: $(CTRL)/ring_controller.v
+	yosys -q -p 'read_liberty -lib $(STDCELL_TYP); read_verilog $<; hierarchy -check -top ring_controller; write_json $@'
+
+$(CTRL)/ctrl_gates.spice: $(CTRL)/ring_controller.json flow/ctrl_spice.py
+	python3 flow/ctrl_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+$(CTRL)/sta_%.txt: $(CTRL)/ring_controller.v flow/ctrl_sta.tcl flow/ctrl.sdc
+	CTRL_CORNER=$(STA_$*) sta -no_init -exit flow/ctrl_sta.tcl > $@ 2>&1 || { cat $@; exit 1; }
 
 # MAIN JOB AND TESTS
 startup: all

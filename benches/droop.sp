@@ -1,0 +1,29 @@
+SutureRail droop for a 2 to 4 mA step
+.include fixture.spice
+.include ../spice/dldo_core.spice
+.include ../spice/ctrl_cosim.spice
+
+.param trim_sign=0 trim_size=0
+.param t_enable=1n t_disable=1 t_clock_stop=1 t_step=1002n t_end=2500n
+.csparam t_step={t_step}
+.csparam t_end={t_end}
+
+vsup vsupply 0 {vdd}
+vload load_set 0 pwl(0 2m {t_step} 2m {t_step + 1n} 4m)
+.ic v(vout)=0.9
+
+.control
+set num_threads=1
+save v(vout)
+tran 100p $&t_end
+let period_ns = 10
+let step_ns = t_step * 1e9
+let end_ns = t_end * 1e9
+print period_ns step_ns end_ns > marks.txt
+let vout = v(vout)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt vout
+.endc
+.option interp
+.end

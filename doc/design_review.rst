@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
+through the plan by hand and with small discrete loop models; no circuit was simulated in the review.
+A second review of the plan added cases S1 to S4. The table keeps the failing case, its severity, the fix
+and the test or run that covers it. Where a run is named, its result is in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The input pair draws about 9 fC from VREF at each CKC edge; through 10 kohm alone VREF dips
+       0.1 to 0.25 V during the decision and the loop settles tens of mV low.
+     - high
+     - 10 to 20 pF of cap_cmim from INP to VSS inside the comparator cell.
+     - The loop benches (startup, load, droop, vin_noise) and the offset bench share one source set:
+       VREF through 10 kohm, VOUT on the 1 nF cap_cmim. The comparator bench prints the VREF kick.
+   * - R2
+     - Corner temperatures paired the wrong way for a unit at VGS = VIN: 18 units sized cold give
+       4 to 5.8 mA at ss and 125 C.
+     - high
+     - CI corners tt, ss_cold, ss_hot and ff_cold; the array row at -40 C and 125 C at every corner.
+     - array_current, vout_6ma and ripple at the four corners (as their rows come to be met).
+   * - R3
+     - EN was the only reset and the tail was kept across enables, so ON starts unknown; a synchronised
+       EN cannot turn the units off with the clock stopped.
+     - high
+     - EN low clears ON, n, p, the run count and the tail asynchronously; release through two
+       flip-flops on CKD.
+     - The logic bench (EN toggled with and without clock, unknown-output check after EN rises), and the
+       enable bench, which stops CLK and then drops EN with the whole circuit regulating at 3 mA.
+   * - R4
+     - The next-state logic (8 to 12 gate levels) does not fit between DEC and the CKD edge; registering
+       DEC first adds a period of delay.
+     - high
+     - Both next states precomputed from the registered state; CKD lag bounded on both sides. The
+       capture of DEC was later moved into one flip-flop (S1).
+     - The gate-level whole circuit at ss_cold (make target ``gatelevel``, 100 periods at 3 mA from VOUT at
+       VREF, ripple and code span), run once and recorded.
+   * - R5
+     - A sign-only trim search ends on either code beside the trip point, so the residual can be a whole
+       step; a 0.8 mV step gives too short a range.
+     - high
+     - The search finds the trip point at both codes that bracket the flip and keeps the nearer; untrimmed
+       sigma at most 4 mV and a step of 1.3 to 3.0 mV.
+     - offset_trimmed and trim_range; a pytest of the trim procedure against a synthetic comparator of
+       known offset, and a missing or garbled TEST trace, which must fail.
+   * - R6
+     - Sixty flip-flops and their clock net draw 135 to 190 uA, so the total reaches 175 to 230 uA.
+     - high
+     - At most 35 flip-flops, and the parked ring's clock gated by a kit clock-gate cell.
+     - The iq bench with the gate-level controller on transistors.
+   * - R7
+     - With K = 3, n climbs one unit every 30 ns after the load step, and recovery takes 180 to 270 ns.
+     - high
+     - Once a run of equal decisions reaches 2K, n steps on every edge until DEC reverses.
+     - droop and recovery rows, startup at ss_cold and ss_hot (as their rows come to be met).
+   * - R8
+     - The iq run with the synthesised controller takes 17 to 63 minutes for 150 periods.
+     - high
+     - iq starts from the settled no-load state and runs 30 periods; faults aim at short benches.
+     - CPU time of each bench at tt in the README.
+   * - R9
+     - Steady ripple at K = 3 moves in steps with I/u, so a model at VOUT = 0.9 V disagrees with the
+       transistors by more than 20 % at many operating points.
+     - medium
+     - The model runs at the transistor run's own operating point, with its noise off.
+     - model_agreement, once the loop model is built.
+   * - R10
+     - d_cosim holds after alterparam and reset, so TEST stops updating in a trim search.
+     - medium
+     - The offset bench reads TEST through a kit flip-flop on transistors, with no d_cosim.
+     - The offset bench.
+   * - R11
+     - At ff_cold the dip stays inside the steady band, so the minimum after the step is one of the
+       steady troughs and recovery flips with a 1 % change of unit current.
+     - high
+     - The minimum is searched in the first 20 periods after the step, and recovery is 0 where VOUT never
+       leaves the band (see S4 for the band test).
+     - The droop bench's post measurement, with pytest cases of known answer: a dip inside the band
+       (recovery 0), a later trough deeper by microvolts, and an overshoot after the first return.
+   * - R12
+     - With the ballast at two thirds of the unit the strong-to-weak ratio is 3.1 and ripple reaches
+       47 mV at ff_cold.
+     - medium
+     - The rppd ballast carries at least three quarters of the unit at ss_hot, and the CLK-to-gate delay
+       at ff_cold is at most 2 ns.
+     - array_current; the ballast share at ss_hot and the CLK-to-gate delay at tt in the README.
+   * - R13
+     - Four corners bring CI to about 240 CPU minutes.
+     - medium
+     - load, droop and model runs start from VOUT preset at VREF by .ic; each trip point is a VOUT
+       staircase in one transient.
+     - The load and droop decks (.ic of VOUT), the offset bench's staircase, CPU times in the README.
+   * - S1
+     - A decision that resolves late changes DEC near the CKD edge. With DEC fanned out to about 30
+       flip-flops, each picks its own side, and ON, the tail and n disagree. Noiseless runs and STA do not
+       show it.
+     - high
+     - DEC is captured in one flip-flop, p, which alone gates the tail pair of the registered arc into ON;
+       n, the tail and the run count follow registered p one edge later. TEST has its own flip-flop.
+     - The logic bench against the reference model, which follows the same one-edge-late update.
+   * - S2
+     - The regulation, ripple, droop and supply-noise rows are specified on extracted transistors, but the
+       loop benches join schematic leaf cells with wire-load estimates.
+     - high
+     - The loop benches will instantiate the extracted comparator, trim array and power array once they
+       are drawn. Until then these rows stay on the pending list.
+     - Pending list (layouts not drawn).
+   * - S3
+     - With a steady odd n the arc moves by two each dither cycle, so the tail visits only the nine
+       positions of one parity and those units carry 17 % more on-time than the mean.
+     - medium
+     - Once per ring turn, head and tail advance by one extra unit on the same edge, keeping the arc length.
+     - The logic bench checks the move against the reference model; the stress-balance check with steady
+       odd-n loads waits for the loop model (pending list).
+   * - S4
+     - A recovery that stops at the first crossing of the lower band edge misses overshoot and ringing
+       after the step.
+     - medium
+     - recovery_ns is measured from the step to the last time VOUT lies outside the band of the last 100
+       periods, widened by 2 mV on both edges.
+     - The droop bench's post measurement and its pytest case of an overshoot after the first return.

@@ -1,0 +1,24 @@
+set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+set out build/ctrl
+
+# LIBRARIES
+read_lef $kit/lef/sg13g2_tech.lef
+read_lef $kit/lef/sg13g2_stdcell.lef
+define_corners slow fast
+read_liberty -corner slow $kit/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+read_liberty -corner fast $kit/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# DESIGN
+read_verilog $out/ring_controller_mapped.v
+link_design ring_controller
+read_sdc flow/ctrl.sdc
+set_wire_rc -signal -layer Metal2
+set_wire_rc -clock -layer Metal3
+set_dont_use {sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_sighold sg13g2_antennanp sg13g2_decap_* sg13g2_fill_*}
+
+# REPAIR
+# The design is not placed, so wires are estimated from the layer RC alone.
+set_max_fanout 10 [current_design]
+repair_design
+repair_timing -setup -hold -hold_margin 0.05
+write_verilog $out/ring_controller.v

@@ -1,0 +1,129 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def read_marks(path):
+    marks = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
+        if not match:
+            raise measure.MeasureError(f"{path}: unreadable line {line!r}")
+        marks[match[1]] = float(match[2])
+    return marks
+
+
+def read_trace(path, columns):
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise measure.MeasureError(f"{path} is empty")
+    names = lines[0].split()
+    missing = [name for name in ("time", *columns) if name not in names]
+    if missing:
+        raise measure.MeasureError(f"{path} has no column {', '.join(missing)}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(names):
+        raise measure.MeasureError(f"{path} has a ragged or short table")
+    if not np.all(np.isfinite(data)):
+        raise measure.MeasureError(f"{path} holds a value that is not finite")
+    return {name: data[:, names.index(name)] for name in ("time", *columns)}
+
+
+def codes(trace, marks, start, stop):
+    period = marks["period_ns"] * 1e-9
+    first = marks["sample_ns"] * 1e-9
+    first += np.ceil((start - first) / period - 1e-9) * period
+    count = int(np.floor((stop - first) / period + 1e-9))
+    units = measure.period_samples(trace["time"], trace["units"], first, period, count)
+    decision = measure.period_samples(trace["time"], trace["decision"], first, period, count)
+    return measure.main_code(units, decision)
+
+
+def steady(trace, marks):
+    time, vout, vref = trace["time"], trace["vout"], marks["vref"]
+    stop = marks["end_ns"] * 1e-9
+    start = stop - marks["steady_periods"] * marks["period_ns"] * 1e-9
+    return {
+        "error_mv": measure.mean_error(time, vout, vref, start, stop) * 1e3,
+        "ripple_mv": measure.peak_to_peak(time, vout, start, stop) * 1e3,
+        "code_span": measure.code_span(codes(trace, marks, start, stop)),
+    }
+
+
+def startup(trace, marks):
+    settle = measure.settle_time(trace["time"], trace["vout"], marks["vref"], marks["en_ns"] * 1e-9)
+    return {"settle_ns": settle * 1e9, **steady(trace, marks)}
+
+
+def load(trace, marks):
+    time, vout, vref = trace["time"], trace["vout"], marks["vref"]
+    period = marks["period_ns"] * 1e-9
+    step, stop = marks["step_ns"] * 1e-9, marks["end_ns"] * 1e-9
+    span = marks["mean_periods"] * period
+    return {
+        "error_1ma_mv": measure.mean_error(time, vout, vref, step - span, step) * 1e3,
+        "error_6ma_mv": measure.mean_error(time, vout, vref, stop - span, stop) * 1e3,
+    }
+
+
+def droop(trace, marks):
+    time, vout = trace["time"], trace["vout"]
+    period = marks["period_ns"] * 1e-9
+    step = marks["step_ns"] * 1e-9
+    return {
+        "droop_mv": measure.droop(time, vout, step, period) * 1e3,
+        "recovery_ns": measure.recovery_time(time, vout, step, period) * 1e9,
+    }
+
+
+def vin_noise(trace, marks):
+    time, vout = trace["time"], trace["vout"]
+    period = marks["period_ns"] * 1e-9
+    noise, stop = marks["noise_ns"] * 1e-9, marks["end_ns"] * 1e-9
+    quiet = measure.peak_to_peak(time, vout, noise - marks["quiet_periods"] * period, noise) * 1e3
+    noisy = measure.peak_to_peak(time, vout, stop - marks["noisy_periods"] * period, stop) * 1e3
+    return {"quiet_mv": quiet, "noisy_mv": noisy, "rise_mv": noisy - quiet}
+
+
+BENCHES = {"startup": startup, "steady": steady, "load": load, "droop": droop, "vin_noise": vin_noise}
+COLUMNS = {"startup": ("vout", "units", "decision"), "steady": ("vout", "units", "decision")}
+
+
+def figures(bench, folder):
+    trace = read_trace(Path(folder) / "loop.txt", COLUMNS.get(bench, ("vout",)))
+    marks = read_marks(Path(folder) / "marks.txt")
+    return BENCHES[bench](trace, marks)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m suturerail.loop")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.folder:
+        parser.error("no run folder: give one or set SIGNOFF_DIR")
+    try:
+        values = figures(args.bench, args.folder)
+    except (OSError, KeyError, measure.MeasureError) as error:
+        print(f"error: {error!r}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

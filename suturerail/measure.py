@@ -1,0 +1,95 @@
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def window(time, start, stop):
+    """Index mask of start <= t < stop; an empty or out-of-run window is an error."""
+    if stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-12:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    mask = (time >= start) & (time < stop)
+    if mask.sum() < 2:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds fewer than two samples")
+    return mask
+
+
+def running_mean(time, value, span):
+    """Mean of value over the span ending at each sample; NaN until a whole span is there."""
+    step = np.median(np.diff(time))
+    if not np.allclose(np.diff(time), step, rtol=1e-3, atol=1e-15):
+        raise MeasureError("the trace is not uniformly sampled")
+    count = int(round(span / step))
+    if count < 1 or count > len(value):
+        raise MeasureError(f"a span of {span:g} s does not fit the trace")
+    total = np.concatenate(([0.0], np.cumsum(value)))
+    mean = np.full(len(value), np.nan)
+    mean[count - 1:] = (total[count:] - total[:-count]) / count
+    return mean
+
+
+def settle_time(time, vout, vref, start, band=25e-3, span=100e-9):
+    """From start to the last time the running mean lies outside vref +/- band."""
+    mean = running_mean(time, vout, span)
+    after = (time >= start + span) & ~np.isnan(mean)
+    outside = after & (np.abs(mean - vref) > band)
+    if not after.any():
+        raise MeasureError("no running mean after the start")
+    if not outside.any():
+        return 0.0
+    return time[np.nonzero(outside)[0][-1]] - start
+
+
+def mean_error(time, vout, vref, start, stop):
+    return abs(vout[window(time, start, stop)].mean() - vref)
+
+
+def peak_to_peak(time, value, start, stop):
+    part = value[window(time, start, stop)]
+    return part.max() - part.min()
+
+
+def period_samples(time, value, first, period, count):
+    """The value at first + k * period for k < count, by linear interpolation."""
+    at = first + period * np.arange(count)
+    if at[0] < time[0] or at[-1] > time[-1]:
+        raise MeasureError("a period sample lies outside the run")
+    return np.interp(at, time, value)
+
+
+def main_code(units_on, decision):
+    """n is the number of units on less twice the registered decision."""
+    units = np.rint(units_on)
+    bit = np.rint(decision)
+    if np.any(np.abs(units - units_on) > 0.25) or np.any(np.abs(bit - decision) > 0.25):
+        raise MeasureError("a unit count or a decision sample is not near a whole number")
+    if np.any((bit != 0) & (bit != 1)):
+        raise MeasureError("a decision sample is neither 0 nor 1")
+    return units - 2 * bit
+
+
+def code_span(codes):
+    if len(codes) == 0:
+        raise MeasureError("no code samples")
+    return float(np.max(codes) - np.min(codes))
+
+
+def droop(time, vout, step, period, before=50, after=20):
+    """Mean over the periods before the step less the minimum in the first periods after it."""
+    level = vout[window(time, step - before * period, step)].mean()
+    return level - vout[window(time, step, step + after * period)].min()
+
+
+def recovery_time(time, vout, step, period, tail=100, tolerance=2e-3):
+    """From the step to the last time VOUT lies outside the band of the last periods, widened on both edges."""
+    if time[-1] - tail * period <= step:
+        raise MeasureError("the run ends before the steady band after the step")
+    steady = vout[time >= time[-1] - tail * period]
+    low, high = steady.min() - tolerance, steady.max() + tolerance
+    outside = (time >= step) & ((vout < low) | (vout > high))
+    if not outside.any():
+        return 0.0
+    return time[np.nonzero(outside)[0][-1]] - step

@@ -1,0 +1,107 @@
+// Reference model of the ring controller, kept as a tail and a length.
+module ring_reference #(
+    parameter int K = 3
+) (
+    input  logic        CKD,
+    input  logic        EN,
+    input  logic        DEC,
+    output logic [17:0] ON,
+    output logic        TEST
+);
+
+  localparam int UNITS = 18;
+
+  int  tail;  // first unit on
+  int  length;  // units on, n + 2p
+  int  code;  // n
+  int  run;
+  bit  decision;  // p
+  bit  applied;  // decision already taken into n and the run count
+  bit  enable_first;
+  bit  enabled;
+
+  bit  next;
+  bit  step;
+  int  new_tail;
+  int  new_length;
+  int  new_code;
+  int  new_run;
+
+  function automatic bit holds_unit(int first, int count, int unit);
+    return ((unit - first + UNITS) % UNITS) < count;
+  endfunction
+
+  // The stored arc is the units on plus the dither slot, which sits at the
+  // tail after a high decision and at the head after a low one.
+  function automatic bit stored_holds_zero(int first, int count, bit on_now, bit was_high);
+    if (on_now) return holds_unit(first, count, 0);
+    else if (was_high) return holds_unit((first + UNITS - 2) % UNITS, count + 2, 0);
+    else return holds_unit(first, count + 2, 0);
+  endfunction
+
+  always @(posedge CKD) TEST <= DEC;
+
+  always @(posedge CKD or negedge EN)
+    if (!EN) begin
+      enable_first <= 0;
+      enabled <= 0;
+    end else begin
+      enable_first <= 1;
+      enabled <= enable_first;
+    end
+
+  always @(posedge CKD or negedge enabled)
+    if (!enabled) begin
+      tail <= 0;
+      length <= 0;
+      code <= 0;
+      run <= 0;
+      decision <= 0;
+      applied <= 0;
+    end else begin
+      next = DEC;
+      new_tail = tail;
+      new_length = length;
+      new_code = code;
+
+      // RUN COUNT
+      if (decision != applied) new_run = 1;
+      else new_run = (run < 2 * K) ? run + 1 : run;
+      step = (new_run == K) || (new_run == 2 * K);
+
+      // MAIN CODE
+      if (step && decision && code < 16) begin
+        new_code = code + 1;
+        new_length = new_length + 1;
+      end else if (step && !decision && code > 0) begin
+        new_code = code - 1;
+        new_tail = new_tail + 1;
+        new_length = new_length - 1;
+      end
+
+      // DITHER PAIR
+      if (decision && !next) begin
+        new_tail = new_tail + 2;
+        new_length = new_length - 2;
+      end else if (!decision && next) begin
+        new_length = new_length + 2;
+      end
+      new_tail = new_tail % UNITS;
+
+      // ONE EXTRA UNIT A TURN
+      if (stored_holds_zero(tail, length, decision, applied) &&
+          !stored_holds_zero(new_tail, new_length, next, decision))
+        new_tail = (new_tail + 1) % UNITS;
+
+      tail <= new_tail;
+      length <= new_length;
+      code <= new_code;
+      run <= new_run;
+      decision <= next;
+      applied <= decision;
+    end
+
+  always_comb
+    for (int unit = 0; unit < UNITS; unit++) ON[unit] = holds_unit(tail, length, unit);
+
+endmodule

@@ -1,0 +1,180 @@
+import numpy as np
+import pytest
+
+from suturerail import loop, measure
+
+PERIOD = 10e-9
+STEP = 0.1e-9
+
+
+def ripple(time, level=0.9, half=10e-3):
+    """A triangle of one period about level, half high."""
+    phase = (time / PERIOD) % 1.0
+    return level + half * (4 * np.abs(phase - 0.5) - 1)
+
+
+def grid(periods):
+    return np.arange(0, periods * PERIOD, STEP)
+
+
+# RUNNING MEAN AND SETTLING
+
+def test_running_mean_of_a_ramp_lags_by_half_a_span():
+    time = grid(40)
+    mean = measure.running_mean(time, time.copy(), 100e-9)
+    index = np.searchsorted(time, 300e-9)
+    assert mean[index] == pytest.approx(time[index] - 50e-9 + STEP / 2, rel=1e-3)
+    assert np.isnan(mean[0])
+
+
+def test_settle_time_is_the_last_exit_of_the_running_mean():
+    time = grid(100)
+    vout = np.where(time < 400e-9, 0.80, 0.90) + 0 * time
+    settle = measure.settle_time(time, vout, 0.9, 20e-9)
+    # The 100 ns mean crosses 0.875 V a quarter span after the step.
+    assert settle == pytest.approx(400e-9 + 75e-9 - 20e-9, abs=0.5e-9)
+
+
+def test_settle_time_rejects_an_uneven_trace():
+    time = np.sort(np.random.default_rng(1).uniform(0, 1e-6, 500))
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.ones_like(time), 0.9, 0.0)
+
+
+def test_mean_error_is_the_magnitude_either_side():
+    time = grid(50)
+    low = ripple(time, 0.88)
+    high = ripple(time, 0.93)
+    assert measure.mean_error(time, low, 0.9, 100e-9, 400e-9) * 1e3 == pytest.approx(20, abs=0.2)
+    assert measure.mean_error(time, high, 0.9, 100e-9, 400e-9) * 1e3 == pytest.approx(30, abs=0.2)
+
+
+def test_window_outside_the_run_fails():
+    time = grid(10)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak(time, ripple(time), 50e-9, 200e-9)
+
+
+def test_peak_to_peak_of_a_known_triangle():
+    time = grid(30)
+    assert measure.peak_to_peak(time, ripple(time, half=12e-3), 0, 290e-9) * 1e3 == pytest.approx(24, abs=0.1)
+
+
+# MAIN CODE
+
+def test_main_code_subtracts_twice_the_decision():
+    units = np.array([7.0, 5.0, 7.02, 4.98])
+    decision = np.array([1.0, 0.0, 0.99, 0.01])
+    assert list(measure.main_code(units, decision)) == [5, 5, 5, 5]
+
+
+def test_code_span_in_both_orders():
+    assert measure.code_span(np.array([5, 6, 5, 4])) == 2
+    assert measure.code_span(np.array([4, 5, 6, 5])) == 2
+
+
+def test_main_code_rejects_a_half_level():
+    with pytest.raises(measure.MeasureError):
+        measure.main_code(np.array([6.5]), np.array([0.0]))
+    with pytest.raises(measure.MeasureError):
+        measure.main_code(np.array([6.0]), np.array([0.5]))
+
+
+# DROOP AND RECOVERY
+
+def stepped(time, step, dip, settle, hold=20e-9):
+    """Steady ripple, then a dip of depth dip held for two periods that decays linearly over settle."""
+    vout = ripple(time)
+    after = time >= step
+    fall = np.clip(1 - (time[after] - step - hold) / settle, 0, 1)
+    vout[after] -= dip * fall
+    return vout
+
+
+def test_droop_and_recovery_of_a_deep_dip():
+    time = grid(250)
+    step = 1000e-9
+    vout = stepped(time, step, 0.080, 150e-9)
+    assert measure.droop(time, vout, step, PERIOD) * 1e3 == pytest.approx(90, abs=0.1)
+    recovery = measure.recovery_time(time, vout, step, PERIOD)
+    # The last trough deeper than 2 mV below the band falls before the dip has decayed to 2 mV.
+    assert 150e-9 < recovery < 167e-9
+
+
+def test_dip_inside_the_band_recovers_in_zero():
+    time = grid(250)
+    step = 1000e-9
+    vout = stepped(time, step, 0.0015, 30e-9)
+    assert measure.recovery_time(time, vout, step, PERIOD) == 0.0
+
+
+def test_later_trough_deeper_by_microvolts_is_ignored():
+    time = grid(250)
+    step = 1000e-9
+    vout = stepped(time, step, 0.060, 100e-9)
+    late = (time > 1800e-9) & (time < 1810e-9)
+    vout[late] = np.minimum(vout[late], 0.89 - 5e-6)
+    droop = measure.droop(time, vout, step, PERIOD)
+    assert droop * 1e3 == pytest.approx(70, abs=0.1)
+    assert 100e-9 < measure.recovery_time(time, vout, step, PERIOD) < 117e-9
+
+
+def test_overshoot_after_the_first_return_counts():
+    time = grid(300)
+    step = 1000e-9
+    vout = stepped(time, step, 0.060, 100e-9)
+    over = (time > step + 150e-9) & (time < step + 400e-9)
+    vout[over] += 0.040
+    assert measure.recovery_time(time, vout, step, PERIOD) == pytest.approx(400e-9, abs=1e-9)
+
+
+def test_recovery_needs_a_steady_tail_after_the_step():
+    time = grid(120)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_time(time, ripple(time), 1000e-9, PERIOD)
+
+
+# FILES
+
+def write_run(folder, rows, header="time vout units decision", marks=None):
+    (folder / "loop.txt").write_text(header + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    marks = marks or {"vref": 0.9, "period_ns": 10, "sample_ns": 14, "steady_periods": 20, "en_ns": 20, "end_ns": 400}
+    (folder / "marks.txt").write_text("".join(f"{name} = {value:e}\n" for name, value in marks.items()))
+
+
+def test_startup_figures_from_files(tmp_path):
+    time = np.arange(0, 400e-9 + STEP / 2, STEP)
+    vout = ripple(time, 0.91, 5e-3)
+    units = np.where(((time / PERIOD) % 2) < 1, 7.0, 5.0)
+    decision = np.where(((time / PERIOD) % 2) < 1, 1.0, 0.0)
+    write_run(tmp_path, np.column_stack([time, vout, units, decision]))
+    values = loop.figures("startup", tmp_path)
+    assert values["error_mv"] == pytest.approx(10, abs=0.3)
+    assert values["ripple_mv"] == pytest.approx(10, abs=0.3)
+    assert values["code_span"] == 0
+
+
+def test_missing_column_fails(tmp_path):
+    time = np.arange(0, 400e-9, STEP)
+    write_run(tmp_path, np.column_stack([time, ripple(time)]), header="time vout")
+    assert loop.main(["startup", str(tmp_path)]) == 1
+
+
+def test_garbled_trace_fails(tmp_path):
+    time = np.arange(0, 400e-9, STEP)
+    write_run(tmp_path, np.column_stack([time, ripple(time), time, time]))
+    text = (tmp_path / "loop.txt").read_text().splitlines()
+    text[50] = "1.0e-9 nonsense 3 1"
+    (tmp_path / "loop.txt").write_text("\n".join(text))
+    assert loop.main(["startup", str(tmp_path)]) == 1
+
+
+def test_garbled_marks_fail(tmp_path):
+    time = np.arange(0, 400e-9, STEP)
+    write_run(tmp_path, np.column_stack([time, ripple(time), time, time]))
+    (tmp_path / "marks.txt").write_text("vref = 0.9\nperiod_ns = ten\n")
+    assert loop.main(["startup", str(tmp_path)]) == 1
+
+
+def test_missing_run_folder_fails(tmp_path):
+    assert loop.main(["droop", str(tmp_path / "absent")]) == 1
