@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 CELLS := comparator offset_trim power_array clock_buffer
 
-.PHONY: all netlists controller logic test startup clean
+.PHONY: all netlists controller logic test startup gatelevel clean
 
 all: netlists controller
 
@@ -25,6 +25,7 @@ STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
 STDCELL_TYP := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 LOGIC_BENCH := tb/ring_controller_tb.sv tb/ring_reference.sv
+CELL_MODELS := tb/sg13g2_slgcp_1.v tb/sg13g2_dlygate4sd3_1.v tb/sg13g2_buf_1.v
 STA_slow := slow_1p08V_125C
 STA_fast := fast_1p32V_m40C
 
@@ -37,13 +38,13 @@ controller: $(CTRL)/ring_controller.v $(CTRL)/ctrl_gates.spice $(CTRL)/dldo_ctrl
 logic: $(CTRL)/logic_rtl.vvp
 	vvp -n $<
 
-# The zero-delay kit models let the gated ring clock race the decision
-# register, so the gate-level run takes typical delays from SDF.
+# The zero-delay kit models would put the delayed state clock on the CKD
+# edge itself, so the gate-level run takes typical delays from SDF.
 logic_gates: $(CTRL)/logic_gates.vvp $(CTRL)/ring_controller.sdf
 	vvp -n $< > $(CTRL)/logic_gates.log 2>&1
 	grep -E '^(failures|unknown_outputs) = ' $(CTRL)/logic_gates.log
 
-$(CTRL)/logic_rtl.vvp: $(LOGIC_BENCH) rtl/ring_controller.sv tb/sg13g2_lgcp_1.v
+$(CTRL)/logic_rtl.vvp: $(LOGIC_BENCH) rtl/ring_controller.sv $(CELL_MODELS)
 	@mkdir -p $(CTRL)
 	iverilog -g2012 -o $@ $^
 
@@ -51,7 +52,7 @@ $(CTRL)/logic_gates.vvp: $(LOGIC_BENCH) tb/gate_timing.sv $(CTRL)/ring_controlle
 	iverilog -g2012 -gspecify -ginterconnect -o $@ $^ $(STDCELL_VERILOG) 2> $(CTRL)/logic_gates_compile.log \
 	  || { cat $(CTRL)/logic_gates_compile.log; exit 1; }
 
-$(CTRL)/dldo_ctrl_cosim.vvp: tb/dldo_ctrl_cosim.sv rtl/ring_controller.sv tb/sg13g2_lgcp_1.v
+$(CTRL)/dldo_ctrl_cosim.vvp: tb/dldo_ctrl_cosim.sv rtl/ring_controller.sv $(CELL_MODELS)
 	@mkdir -p $(CTRL)
 	iverilog -g2012 -o $@ $^
 
@@ -77,11 +78,22 @@ $(CTRL)/sta_%.txt: $(CTRL)/ring_controller.v flow/ctrl_sta.tcl flow/ctrl.sdc
 	CTRL_CORNER=$(STA_$*) sta -no_init -exit flow/ctrl_sta.tcl > $@ 2>&1 || { cat $@; exit 1; }
 
 # MAIN JOB AND TESTS
+RUNS := build/signoff
+
 startup: all
 	signoff sim signoff/dldo.toml startup --corner tt
+	python3 -m suturerail.plot $(RUNS)/dldo.sim.startup/spec/startup/tt doc/startup_tt.png \
+	  --title "Startup at 3 mA, tt, schematic"
 
 test: all
 	python3 -m pytest -q tests
+	$(MAKE) -s logic
+
+# RUNS OUTSIDE CI
+# The gate-level controller on transistors in the whole circuit, at the corner
+# where its paths are slowest.
+gatelevel: all
+	signoff sim signoff/dldo.toml gatelevel --corner ss_cold
 
 clean:
 	rm -rf build

@@ -83,12 +83,15 @@ set num_threads=1
 * DEC is averaged over the 21 decision slots, each from 1.5 ns after a CLK rise, so the
 * count of ones places the trip point. The first slot must read 1 and the last 0; if not,
 * the trip point lies outside the staircase and the run ends on an undefined vector.
-tran 0.5n 224n
+tran 0.2n 224n
 meas tran dec_mean avg v(dec) from=13.5n to=223.5n
 meas tran supply avg v(vin) from=13.5n to=223.5n
 meas tran dec_first find v(dec) at=20n
 meas tran dec_last find v(dec) at=220n
 let ones = 21 * dec_mean / supply
+meas tran icmp_steady avg i(VPROBE) from=22n to=52n
+let iq_steady = icmp_steady * 1e6
+echo "iq_steady_ua = $&iq_steady"
 let offset = -2.5 + 0.25 * (ones - 0.5)
 if dec_first < supply / 2
   let offset = trip_point_below_the_staircase
@@ -99,22 +102,31 @@ end
 echo "offset_mv = $&offset"
 
 * DECISION TIME, CURRENT AND KICKBACK
-* 1 mV either side of the trip point found above.
+* 1 mV either side of the trip point found above, so DEC toggles every period: the worst
+* case for the latch current. iq_steady_ua above holds DEC still.
 let half = supply / 2
 set half_volts = $&half
 let xp_level = supply - 0.4
 set xp_volts = $&xp_level
+let ckc_low_level = supply * 0.1
+let ckc_high_level = supply * 0.9
+set ckc_low_volts = $&ckc_low_level
+set ckc_high_volts = $&ckc_high_level
 alterparam ss = 0
 alterparam st = 1
 alterparam vc = $&offset
 reset
-tran 0.5n 77n
+tran 0.2n 77n
 meas tran ckc_rise when v(ckc)=$half_volts rise=1 td=41n
 meas tran dec_rise when v(dec)=$half_volts rise=1 td=41n
-meas tran ckc_fall_case when v(ckc)=$half_volts rise=1 td=51n
+meas tran ckc_rise_next when v(ckc)=$half_volts rise=1 td=51n
 meas tran dec_fall when v(dec)=$half_volts fall=1 td=51n
+meas tran ckc_low when v(ckc)=$ckc_low_volts rise=1 td=41n
+meas tran ckc_high when v(ckc)=$ckc_high_volts rise=1 td=41n
+let ckc_edge = (ckc_high - ckc_low) * 1e12
+echo "ckc_rise_ps = $&ckc_edge"
 let rise_ns = (dec_rise - ckc_rise) * 1e9
-let fall_ns = (dec_fall - ckc_fall_case) * 1e9
+let fall_ns = (dec_fall - ckc_rise_next) * 1e9
 let decision = rise_ns
 if fall_ns > rise_ns
   let decision = fall_ns

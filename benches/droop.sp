@@ -3,7 +3,6 @@ SutureRail droop for a 2 to 4 mA step
 .include ../spice/dldo_core.spice
 .include ../spice/ctrl_cosim.spice
 
-.param trim_sign=0 trim_size=0
 .param t_enable=1n t_disable=1 t_clock_stop=1 t_step=1002n t_end=2500n
 .csparam t_step={t_step}
 .csparam t_end={t_end}

@@ -3,7 +3,6 @@ SutureRail enable low with the clock held
 .include ../spice/dldo_core.spice
 .include ../spice/ctrl_cosim.spice
 
-.param trim_sign=0 trim_size=0
 .param t_enable=1n t_clock_stop=302n t_disable=322n
 
 * Regulating at 3 mA, then CLK stops low and EN falls 20 ns later.

@@ -3,7 +3,6 @@ SutureRail steady loop at 3 mA, gate-level controller
 .include ../spice/dldo_core.spice
 .include ../build/ctrl/ctrl_gates.spice
 
-.param trim_sign=0 trim_size=0
 .param t_enable=1n t_disable=1 t_clock_stop=1 t_end=1005n
 .csparam t_enable={t_enable}
 .csparam t_end={t_end}

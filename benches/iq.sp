@@ -3,7 +3,6 @@ SutureRail quiescent current with no load, gate-level controller
 .include ../spice/dldo_core.spice
 .include ../build/ctrl/ctrl_gates.spice
 
-.param trim_sign=0 trim_size=0
 .param t_enable=1n t_disable=1 t_clock_stop=1
 
 * Settled no-load state: VOUT just above VREF with every unit off, so the ring parks.

@@ -3,7 +3,6 @@ SutureRail regulation at 1 mA and 6 mA
 .include ../spice/dldo_core.spice
 .include ../spice/ctrl_cosim.spice
 
-.param trim_sign=0 trim_size=0
 .param t_enable=1n t_disable=1 t_clock_stop=1 t_step=1502n t_end=3000n
 .csparam t_step={t_step}
 .csparam t_end={t_end}

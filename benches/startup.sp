@@ -3,19 +3,29 @@ SutureRail startup from enable at 3 mA
 .include ../spice/dldo_core.spice
 .include ../spice/ctrl_cosim.spice
 
-.param trim_sign=0 trim_size=0
 .param t_enable=20n t_disable=1 t_clock_stop=1 t_end=3520n
 .csparam t_enable={t_enable}
 .csparam t_end={t_end}
+.csparam vdd={vdd}
 
 vsup vsupply 0 {vdd}
 vload load_set 0 3m
 .ic v(vout)=0
 
+* FIRST UNIT GATE
+bgate first_gate 0 v = min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(v(xdut.xarray.gate[0]), v(xdut.xarray.gate[1])), v(xdut.xarray.gate[2])), v(xdut.xarray.gate[3])), v(xdut.xarray.gate[4])), v(xdut.xarray.gate[5])), v(xdut.xarray.gate[6])), v(xdut.xarray.gate[7])), v(xdut.xarray.gate[8])), v(xdut.xarray.gate[9])), v(xdut.xarray.gate[10])), v(xdut.xarray.gate[11])), v(xdut.xarray.gate[12])), v(xdut.xarray.gate[13])), v(xdut.xarray.gate[14])), v(xdut.xarray.gate[15])), v(xdut.xarray.gate[16])), v(xdut.xarray.gate[17]))
+
 .control
 set num_threads=1
-save v(vout) v(units) v(decision)
+save v(vout) v(units) v(decision) v(clk) v(first_gate)
 tran 100p $&t_end
+let half_level = vdd / 2
+set half = $&half_level
+meas tran gate_on when v(first_gate)=$half fall=1
+let clock_rise = 4.5e-9 + 10e-9 * floor((gate_on - 5e-9) / 10e-9)
+meas tran clock_pin when v(clk)=$half rise=1 from=$&clock_rise
+let clk_to_gate_ns = (gate_on - clock_pin) * 1e9
+print clk_to_gate_ns
 let vref = 0.9
 let period_ns = 10
 let sample_ns = 14

@@ -3,7 +3,6 @@ SutureRail ripple with a 5 MHz sine on VIN at 3 mA
 .include ../spice/dldo_core.spice
 .include ../spice/ctrl_cosim.spice
 
-.param trim_sign=0 trim_size=0
 .param t_enable=1n t_disable=1 t_clock_stop=1 t_noise=2002n t_end=4500n
 * The DC level is kept 30 mV inside the VIN range, so the sine stays within it.
 .param vin_level={min(max(vdd, 1.13), 1.29)}
@@ -19,7 +18,7 @@ set num_threads=1
 save v(vout)
 tran 100p $&t_end
 let period_ns = 10
-let quiet_periods = 150
+let quiet_periods = 100
 let noisy_periods = 200
 let noise_ns = t_noise * 1e9
 let end_ns = t_end * 1e9

@@ -10,10 +10,12 @@ Ainputs [ckd_n en_n dec_n] [ckd_d en_d dec_d] input_bridge
 .model input_bridge adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
 * CONTROLLER
-* The output delay is the typical CKD to ON delay of the synthesised ring
-* less the output stage.
+* The output delay is the typical CKD to ON delay of the dither path less the
+* output stage. The main code follows one state clock later, through the
+* delay cell, buffer and gate cell models inside the Icarus view, as in the
+* synthesised ring.
 Acore [ckd_d en_d dec_d] [on17_d on16_d on15_d on14_d on13_d on12_d on11_d on10_d on9_d on8_d on7_d on6_d on5_d on4_d on3_d on2_d on1_d on0_d test_d] controller
-.model controller d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/dldo_ctrl_cosim.vvp"] delay=600p)
+.model controller d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/dldo_ctrl_cosim.vvp"] delay=450p)
 
 * OUTPUT STAGES
 Aoutputs [on17_d on16_d on15_d on14_d on13_d on12_d on11_d on10_d on9_d on8_d on7_d on6_d on5_d on4_d on3_d on2_d on1_d on0_d test_d] [on17_n on16_n on15_n on14_n on13_n on12_n on11_n on10_n on9_n on8_n on7_n on6_n on5_n on4_n on3_n on2_n on1_n on0_n test_n] output_bridge

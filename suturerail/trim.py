@@ -189,7 +189,8 @@ wrdata {trace} v(test)
 .end
 """
 
-FATAL = ("error on line", "simulation interrupted", "timestep too small", "no such vector", "fatal")
+FATAL = ("error on line", "simulation interrupted", "timestep too small", "simulation(s) aborted", "no such vector",
+         "fatal")
 
 
 class Bench:
@@ -231,13 +232,20 @@ class Bench:
         deck = DECK.format(header=self.header, netlist=self.netlist, stdcells=self.stdcells, vref=VREF,
                            clock_start=CLOCK_START_NS, period=PERIOD_NS, pwl=pwl, trim_sources=trim_sources,
                            stop=f"{samples[-1] + 0.5:.3f}", trace=trace.name)
-        (self.folder / f"{name}.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-        text = (done.stdout + done.stderr).lower()
-        if done.returncode != 0 or any(word in text for word in FATAL):
-            raise SimulationError(f"ngspice failed in {name} (code {code}); see {name}.log")
-        return parse_trace(trace, samples, self.vdd)
+        # A run that stalls on a short timestep at a clock edge is tried again with a finer
+        # maximum step, then with a smaller gmin, which cleared a stall at ff_cold that the
+        # finer step did not.
+        attempts = (deck, deck.replace("tran 0.5n", "tran 0.1n"), deck.replace(".control", ".option gmin=1e-15\n.control"))
+        for text_of_deck in attempts:
+            (self.folder / f"{name}.sp").write_text(text_of_deck)
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
+            (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
+            text = (done.stdout + done.stderr).lower()
+            failed = done.returncode != 0 or any(word in text for word in FATAL)
+            if not failed:
+                return parse_trace(trace, samples, self.vdd)
+            trace.unlink(missing_ok=True)
+        raise SimulationError(f"ngspice failed in {name} (code {code}); see {name}.log")
 
     def decide(self, code):
         decisions = self._run(code, [0.0] * DECIDE_PERIODS)

@@ -195,7 +195,7 @@ module ring_controller_tb;
     int parked_edges;
 
     // RESET AND THE 2K RULE UPWARDS
-    expected = '{0, 0, 2, 2, 2, 3, 3, 3};
+    expected = '{0, 0, 2, 2, 3, 3, 3};
     for (int count = 4; count <= UNITS; count++) expected.push_back(count);
     repeat (6) expected.push_back(UNITS);
     repeat (4) @(posedge ckd);
@@ -222,7 +222,7 @@ module ring_controller_tb;
     hold_decision(1'b1, 10);
 
     // THE 2K RULE DOWNWARDS AND PARKING
-    expected = '{16, 16, 16, 15, 15, 15};
+    expected = '{16, 16, 15, 15, 15};
     for (int count = 14; count >= 0; count--) expected.push_back(count);
     repeat (6) expected.push_back(0);
     @(posedge ckd);

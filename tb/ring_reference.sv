@@ -16,7 +16,6 @@ module ring_reference #(
   int  code;  // n
   int  run;
   bit  decision;  // p
-  bit  applied;  // decision already taken into n and the run count
   bit  enable_first;
   bit  enabled;
 
@@ -31,12 +30,11 @@ module ring_reference #(
     return ((unit - first + UNITS) % UNITS) < count;
   endfunction
 
-  // The stored arc is the units on plus the dither slot, which sits at the
-  // tail after a high decision and at the head after a low one.
-  function automatic bit stored_holds_zero(int first, int count, bit on_now, bit was_high);
-    if (on_now) return holds_unit(first, count, 0);
-    else if (was_high) return holds_unit((first + UNITS - 2) % UNITS, count + 2, 0);
-    else return holds_unit(first, count + 2, 0);
+  // The stored arc is the units on plus the dither slot, which is the tail
+  // pair of the units on after a high decision and the two units past the
+  // head after a low one.
+  function automatic bit stored_holds_zero(int first, int count, bit high);
+    return high ? holds_unit(first, count, 0) : holds_unit(first, count + 2, 0);
   endfunction
 
   always @(posedge CKD) TEST <= DEC;
@@ -50,6 +48,7 @@ module ring_reference #(
       enabled <= enable_first;
     end
 
+  // Every change takes the decision of the same edge.
   always @(posedge CKD or negedge enabled)
     if (!enabled) begin
       tail <= 0;
@@ -57,7 +56,6 @@ module ring_reference #(
       code <= 0;
       run <= 0;
       decision <= 0;
-      applied <= 0;
     end else begin
       next = DEC;
       new_tail = tail;
@@ -65,15 +63,15 @@ module ring_reference #(
       new_code = code;
 
       // RUN COUNT
-      if (decision != applied) new_run = 1;
+      if (next != decision) new_run = 1;
       else new_run = (run < 2 * K) ? run + 1 : run;
       step = (new_run == K) || (new_run == 2 * K);
 
       // MAIN CODE
-      if (step && decision && code < 16) begin
+      if (step && next && code < 16) begin
         new_code = code + 1;
         new_length = new_length + 1;
-      end else if (step && !decision && code > 0) begin
+      end else if (step && !next && code > 0) begin
         new_code = code - 1;
         new_tail = new_tail + 1;
         new_length = new_length - 1;
@@ -89,8 +87,8 @@ module ring_reference #(
       new_tail = new_tail % UNITS;
 
       // ONE EXTRA UNIT A TURN
-      if (stored_holds_zero(tail, length, decision, applied) &&
-          !stored_holds_zero(new_tail, new_length, next, decision))
+      if (stored_holds_zero(tail, length, decision) &&
+          !stored_holds_zero(new_tail, new_length, next))
         new_tail = (new_tail + 1) % UNITS;
 
       tail <= new_tail;
@@ -98,7 +96,6 @@ module ring_reference #(
       code <= new_code;
       run <= new_run;
       decision <= next;
-      applied <= decision;
     end
 
   always_comb

@@ -95,9 +95,9 @@ so minimum length; 4u was no faster at ss_cold and cost 1 uA} 160 -340 0 0 0.2 0
 
 T {NMOS LATCH AND INPUT PAIR} 160 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M3
-l=0.22u
-w=4u
-ng=4
+l=0.3u
+w=6u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -107,9 +107,9 @@ C {devices/lab_pin.sym} 180 -200 0 0 {name=l26 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l27 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M4
-l=0.22u
-w=4u
-ng=4
+l=0.3u
+w=6u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -118,8 +118,8 @@ C {devices/lab_pin.sym} 420 -230 0 0 {name=l29 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l30 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l31 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {M3 M4: 4u/0.22u, 0.88 um2 each; their mismatch reaches the input at about 0.6,
-and 0.22u regenerated faster than 0.13u at ss_cold} 480 -230 0 0 0.2 0.2 {}
+T {M3 M4: 6u/0.3u, 1.8 um2 each; their threshold mismatch reaches the input at 0.75,
+and a 0.3u channel regenerated faster than 0.13u at ss_cold} 480 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1
 l=0.5u
 w=8u

@@ -194,11 +194,12 @@ C {devices/lab_pin.sym} 620 290 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {UNIT VARACTORS} 900 -520 0 0 0.3 0.3 {}
 T {Gate on the latch node, source and drain on the control line. A low line inverts the
 channel while XP or XN sits near VIN, a high line leaves only overlap and fringe.
-Unit 0.3u/0.13u: 0.23 fF between the two states, 2 mV of trip point at tt.
+Unit 0.4u/0.13u, about 0.3 fF between the two states: 1.4 mV of trip point at ss_cold,
+where the step is smallest, and under 3 mV at ff_cold, where it is largest.
 Bit k is one device of 2^k unit fingers so each finger matches the unit} 900 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MUN0
 l=0.13u
-w=0.3u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -210,7 +211,7 @@ C {devices/lab_pin.sym} 920 -270 0 0 {name=l59 sig_type=std_logic lab=CN[0]}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=MUN1
 l=0.13u
-w=0.6u
+w=0.8u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -222,7 +223,7 @@ C {devices/lab_pin.sym} 1120 -270 0 0 {name=l63 sig_type=std_logic lab=CN[1]}
 C {devices/lab_pin.sym} 1120 -300 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=MUN2
 l=0.13u
-w=1.2u
+w=1.6u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -234,7 +235,7 @@ C {devices/lab_pin.sym} 1320 -270 0 0 {name=l67 sig_type=std_logic lab=CN[2]}
 C {devices/lab_pin.sym} 1320 -300 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=MUN3
 l=0.13u
-w=2.4u
+w=3.2u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -246,7 +247,7 @@ C {devices/lab_pin.sym} 1520 -270 0 0 {name=l71 sig_type=std_logic lab=CN[3]}
 C {devices/lab_pin.sym} 1520 -300 0 0 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 140 0 0 {name=MUP0
 l=0.13u
-w=0.3u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -258,7 +259,7 @@ C {devices/lab_pin.sym} 920 170 0 0 {name=l75 sig_type=std_logic lab=CP[0]}
 C {devices/lab_pin.sym} 920 140 0 0 {name=l76 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 140 0 0 {name=MUP1
 l=0.13u
-w=0.6u
+w=0.8u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -270,7 +271,7 @@ C {devices/lab_pin.sym} 1120 170 0 0 {name=l79 sig_type=std_logic lab=CP[1]}
 C {devices/lab_pin.sym} 1120 140 0 0 {name=l80 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 140 0 0 {name=MUP2
 l=0.13u
-w=1.2u
+w=1.6u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -282,7 +283,7 @@ C {devices/lab_pin.sym} 1320 170 0 0 {name=l83 sig_type=std_logic lab=CP[2]}
 C {devices/lab_pin.sym} 1320 140 0 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 140 0 0 {name=MUP3
 l=0.13u
-w=2.4u
+w=3.2u
 ng=8
 m=1
 model=sg13_lv_nmos
