@@ -40,8 +40,8 @@ and the test or run that covers it. Where a run is named, its result is in the R
      - The next-state logic (8 to 12 gate levels) does not fit between DEC and the CKD edge; registering
        DEC first adds a period of delay.
      - high
-     - Both next states precomputed from the registered state; CKD lag bounded on both sides. The
-       capture of DEC was later moved into one flip-flop (S1).
+     - Both next states precomputed from the registered state, with p driving only a select into each
+       state flip-flop; CKD lag bounded on both sides. DEC itself reaches one flip-flop (S1).
      - The gate-level whole circuit at ss_cold (make target ``gatelevel``, 100 periods at 3 mA from VOUT at
        VREF, ripple and code span), run once and recorded.
    * - R5
@@ -104,9 +104,13 @@ and the test or run that covers it. Where a run is named, its result is in the R
        flip-flops, each picks its own side, and ON, the tail and n disagree. Noiseless runs and STA do not
        show it.
      - high
-     - DEC is captured in one flip-flop, p, which alone gates the tail pair of the registered arc into ON;
-       n, the tail and the run count follow registered p one edge later. TEST has its own flip-flop.
-     - The logic bench against the reference model, which follows the same one-edge-late update.
+     - DEC is captured in one flip-flop, p, on CKD; TEST has its own flip-flop. The rest of the ring state
+       runs on a copy of CKD delayed by a kit delay cell (1.0 ns at the slow Liberty corner, 0.46 ns at the
+       fast one), which gives p that long to resolve and lets n, the tail and the run count follow the
+       decision of the same period. A first cut that updated them one edge later made the loop ring into a
+       143 mV limit cycle at tt (startup bench), recorded with the design failures.
+     - The logic bench against the reference model, the startup bench at the four corners, and OpenSTA of
+       the synthesised netlist (dither path, main-code path, setup of the state registers on p).
    * - S2
      - The regulation, ripple, droop and supply-noise rows are specified on extracted transistors, but the
        loop benches join schematic leaf cells with wire-load estimates.
