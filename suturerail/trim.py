@@ -233,9 +233,10 @@ class Bench:
                            clock_start=CLOCK_START_NS, period=PERIOD_NS, pwl=pwl, trim_sources=trim_sources,
                            stop=f"{samples[-1] + 0.5:.3f}", trace=trace.name)
         # A run that stalls on a short timestep at a clock edge is tried again with a finer
-        # maximum step, then with a smaller gmin, which cleared a stall at ff_cold that the
-        # finer step did not.
-        attempts = (deck, deck.replace("tran 0.5n", "tran 0.1n"), deck.replace(".control", ".option gmin=1e-15\n.control"))
+        # maximum step, then with a smaller gmin, then with a finer step and a tighter reltol,
+        # which cleared two ff_cold stalls at VIN that the other retries did not.
+        attempts = (deck, deck.replace("tran 0.5n", "tran 0.1n"), deck.replace(".control", ".option gmin=1e-15\n.control"),
+                    deck.replace("tran 0.5n", "tran 0.1n").replace(".control", ".option reltol=1e-4\n.control"))
         for text_of_deck in attempts:
             (self.folder / f"{name}.sp").write_text(text_of_deck)
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)

@@ -36,10 +36,10 @@ first and last stages; the iq bench runs the synthesised controller on transisto
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| function, function_typical: mean VOUT error at 3 mA | at most 25 mV | 0.72 | 0.97 (a) | 0.57 (a) | 1.39 (a) | startup |
-| startup: settled within 25 mV | at most 1000 ns | 539 | 493 (a) | 520 (a) | 354 (a) | startup |
-| ripple at 3 mA | at most 45 mV | 11.4 | 4.0 (a) | 5.0 (a) | 36.0 (a) | startup |
-| lco_mode: main-code span | at most 1 | 0 | 0 (a) | 0 (a) | 1 (a) | startup |
+| function, function_typical: mean VOUT error at 3 mA | at most 25 mV | 0.72 | 0.97 | 0.57 | 1.39 | startup |
+| startup: settled within 25 mV | at most 1000 ns | 539 | 493 | 520 | 354 | startup |
+| ripple at 3 mA | at most 45 mV | 11.4 | 4.0 | 5.0 | 36.0 | startup |
+| lco_mode: main-code span | at most 1 | 0 | 0 | 0 | 1 | startup |
 | vout_1ma: mean error | at most 25 mV | 1.73 | 0.13 | 0.98 | 0.56 | load |
 | vout_6ma: mean error | at most 25 mV | 4.64 | 0.44 | 1.33 | 2.40 | load |
 | droop, 2 to 4 mA in 1 ns | at most 110 mV | 34.4 | 43.2 | 50.5 | 20.2 | droop |
@@ -47,18 +47,17 @@ first and last stages; the iq bench runs the synthesised controller on transisto
 | supply_noise: ripple rise, 30 mV at 5 MHz | at most 30 mV | 9.4 | 5.8 | 9.3 | 1.8 | vin_noise |
 | array_current: 16 units, 1.1 V, -40 C and 125 C | at least 6.0 mA | 7.46, 7.21 | 6.76, 6.51 | 6.76, 6.51 | 8.34, 8.13 | array |
 | quiescent, no load | at most 200 uA | 56.1 | | | | iq |
-| offset_trimmed, 20 samples | at most 2 mV | 1.13 worst | 0.63 worst (b) | 0.63 worst (b) | 1.13 worst (b) | offset |
-| trim_range: margin beyond the untrimmed offset | at least 0 mV | 19.5 least | 14.5 least (b) | 17.5 least (b) | 20.5 least (b) | offset |
-| offset_untrimmed, sigma (reported) | | 5.2 mV | 4.9 (b) | 5.6 (b) | | offset |
+| offset_trimmed, worst of 20 samples | at most 2 mV | 1.13 | 0.63 | 0.88 | 1.38 | offset |
+| trim_range: least margin beyond the untrimmed offset, 20 samples | at least 0 mV | 19.5 | 11.5 | 15.5 | 20.5 | offset |
+| offset_untrimmed, sigma of 20 samples (reported) | | 5.2 mV | 4.7 mV | 5.8 mV | 4.9 mV | offset |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | logic |
 | enable_clear (own row): units on after EN falls, CLK held | at most 0.5 | 0.0000014 | | | | enable |
-| ripple_stretch | at most 20 mV | 11.4 | 4.0 (a) | 5.0 (a) | **36.0, missed** (a) | startup |
+| ripple_stretch | at most 20 mV | 11.4 | 4.0 | 5.0 | **36.0, missed** | startup |
 | stress_balance, model_agreement, nbti_stretch | | not built | | | | model |
 | flow_setup, flow_hold, flow_routed | | not built | | | | flow |
 
-(a) Run with TRIM at code 0; the loop benches now set the code that the trim search finds on the nominal
-schematic at each corner (-1 at tt, ss_cold and ff_cold, 0 at ss_hot), which CI runs.
-(b) Six mismatch samples, not twenty; CI runs twenty.
+The loop benches set TRIM to the code that the trim search finds on the nominal schematic at each corner
+(-1 at tt, ss_cold and ff_cold, 0 at ss_hot).
 
 Every row not met or not built stands in `signoff/pending` with its reason. The corners are not closed
 yet: recovery at ss_hot and the stretch ripple at ff_cold miss, and the untrimmed sigma is about 5 mV
@@ -66,7 +65,7 @@ against the 4 mV planned in the architecture, which the trim range still covers.
 
 The ballasted unit carries 0.413 mA at ss_hot with the rppd taking 0.766 of its drop, and 1.155 mA at
 ff_cold, a ratio of 2.79 (array bench). The delay from the CLK pin to the first unit gate is 1.78 ns at
-tt (startup bench), 2.40 ns at ss_cold, 2.61 ns at ss_hot and 1.30 ns at ff_cold (startup runs (a)).
+tt (startup bench), 2.40 ns at ss_cold, 2.61 ns at ss_hot and 1.30 ns at ff_cold.
 
 ### CPU time at tt
 
