@@ -59,7 +59,8 @@ first and last stages; the iq bench runs the synthesised controller on transisto
 The loop benches set TRIM to the code that the trim search finds on the nominal schematic at each corner
 (-1 at tt, ss_cold and ff_cold, 0 at ss_hot).
 
-Every row not met or not built stands in `signoff/pending` with its reason. The corners are not closed
+A clean-clone run of `.ci/run` (`signoff run` whole, ending SIGNOFF OPEN, about 37 minutes on 8 cores)
+gave the same figures. Every row not met or not built stands in `signoff/pending` with its reason. The corners are not closed
 yet: recovery at ss_hot and the stretch ripple at ff_cold miss, and the untrimmed sigma is about 5 mV
 against the 4 mV planned in the architecture, which the trim range still covers.
 
