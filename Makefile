@@ -3,12 +3,13 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib
 export TMPDIR := /tmp
+PYTHON_EXE ?= python3
 
 CELLS := comparator offset_trim power_array clock_buffer
 
-.PHONY: all netlists controller logic test startup gatelevel clean
+.PHONY: all netlists controller layout logic test startup gatelevel clean
 
-all: netlists controller
+all: netlists controller layout
 
 # LEAF NETLISTS
 netlists: $(CELLS:%=build/xschem/%.spice)
@@ -18,6 +19,23 @@ build/xschem/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $*.sch >/dev/null
 	@grep -q '^\.subckt $* ' $@
+
+# LAYOUT
+# One Magic script a drawn block, run from the project root; each writes its GDS
+# into build/layout.
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+doc/%_layout.png: build/layout/%.gds flow/layout_png.py
+	$(PYTHON_EXE) flow/layout_png.py $< $@
 
 # CONTROLLER
 CTRL := build/ctrl
