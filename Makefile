@@ -43,13 +43,19 @@ STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
 STDCELL_TYP := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 LOGIC_BENCH := tb/ring_controller_tb.sv tb/ring_reference.sv
-CELL_MODELS := tb/sg13g2_slgcp_1.v tb/sg13g2_dlygate4sd3_1.v tb/sg13g2_buf_1.v
-STA_slow := slow_1p08V_125C
-STA_fast := fast_1p32V_m40C
+CELL_MODELS := $(addprefix tb/,sg13g2_slgcp_1.v sg13g2_dlygate4sd3_1.v sg13g2_buf_1.v \
+  sg13g2_buf_8.v sg13g2_buf_16.v sg13g2_dfrbp_2.v sg13g2_dfrbpq_2.v sg13g2_a22oi_1.v sg13g2_mux2_1.v sg13g2_o21ai_1.v sg13g2_nand2_2.v)
 
 .PHONY: logic_gates
+.SECONDARY:
 
-controller: $(CTRL)/ring_controller.v $(CTRL)/ctrl_gates.spice $(CTRL)/dldo_ctrl_cosim.vvp \
+LIBERTY_typ := typ_1p20V_25C
+LIBERTY_slow := slow_1p08V_125C
+LIBERTY_fast := fast_1p32V_m40C
+COSIM_CORNERS := typ slow fast
+
+controller: $(CTRL)/ring_controller.v $(CTRL)/ctrl_gates.spice \
+  $(COSIM_CORNERS:%=$(CTRL)/dldo_ctrl_cosim_%.vvp) $(COSIM_CORNERS:%=$(CTRL)/ring_controller_%.sdf) \
   $(CTRL)/logic_rtl.vvp $(CTRL)/logic_gates.vvp $(CTRL)/ring_controller.sdf \
   $(CTRL)/sta_slow.txt $(CTRL)/sta_fast.txt
 
@@ -70,9 +76,12 @@ $(CTRL)/logic_gates.vvp: $(LOGIC_BENCH) tb/gate_timing.sv $(CTRL)/ring_controlle
 	iverilog -g2012 -gspecify -ginterconnect -o $@ $^ $(STDCELL_VERILOG) 2> $(CTRL)/logic_gates_compile.log \
 	  || { cat $(CTRL)/logic_gates_compile.log; exit 1; }
 
-$(CTRL)/dldo_ctrl_cosim.vvp: tb/dldo_ctrl_cosim.sv rtl/ring_controller.sv $(CELL_MODELS)
-	@mkdir -p $(CTRL)
-	iverilog -g2012 -o $@ $^
+# The co-simulation view is the gate-level netlist with the delays of one
+# Liberty corner; the loop benches pick the corner by their supply.
+$(CTRL)/dldo_ctrl_cosim_%.vvp: tb/dldo_ctrl_cosim.sv $(CTRL)/ring_controller.v $(CTRL)/ring_controller_%.sdf
+	iverilog -g2012 -gspecify -ginterconnect -DCTRL_SDF='"$(CURDIR)/$(CTRL)/ring_controller_$*.sdf"' -o $@ \
+	  tb/dldo_ctrl_cosim.sv $(CTRL)/ring_controller.v $(STDCELL_VERILOG) 2> $(CTRL)/cosim_$*_compile.log \
+	  || { cat $(CTRL)/cosim_$*_compile.log; exit 1; }
 
 $(CTRL)/ring_controller_mapped.v: rtl/ring_controller.sv flow/ctrl_synth.tcl
 	@mkdir -p $(CTRL)
@@ -82,9 +91,13 @@ $(CTRL)/ring_controller.v: $(CTRL)/ring_controller_mapped.v flow/ctrl_repair.tcl
 	openroad -no_init -exit flow/ctrl_repair.tcl > $(CTRL)/repair.log 2>&1 \
 	  || { tail -20 $(CTRL)/repair.log; exit 1; }
 
-$(CTRL)/ring_controller.sdf: $(CTRL)/ring_controller.v flow/ctrl_sdf.tcl flow/ctrl.sdc
-	sta -no_init -exit flow/ctrl_sdf.tcl > $(CTRL)/sdf.log 2>&1 || { cat $(CTRL)/sdf.log; exit 1; }
-	grep -v -E '^ \((VOLTAGE|TEMPERATURE) ' $(CTRL)/ring_controller_all.sdf > $@
+$(CTRL)/ring_controller_%.sdf: $(CTRL)/ring_controller.v flow/ctrl_sdf.tcl flow/ctrl.sdc
+	CTRL_CORNER=$(LIBERTY_$*) CTRL_SDF=$(CTRL)/sdf_$*_raw.sdf sta -no_init -exit flow/ctrl_sdf.tcl \
+	  > $(CTRL)/sdf_$*.log 2>&1 || { cat $(CTRL)/sdf_$*.log; exit 1; }
+	grep -v -E '^ \((VOLTAGE|TEMPERATURE) ' $(CTRL)/sdf_$*_raw.sdf > $@
+
+$(CTRL)/ring_controller.sdf: $(CTRL)/ring_controller_typ.sdf
+	cp $< $@
 
 $(CTRL)/ring_controller.json: $(CTRL)/ring_controller.v
 	yosys -q -p 'read_liberty -lib $(STDCELL_TYP); read_verilog $<; hierarchy -check -top ring_controller; write_json $@'
@@ -93,7 +106,7 @@ $(CTRL)/ctrl_gates.spice: $(CTRL)/ring_controller.json flow/ctrl_spice.py
 	python3 flow/ctrl_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 $(CTRL)/sta_%.txt: $(CTRL)/ring_controller.v flow/ctrl_sta.tcl flow/ctrl.sdc
-	CTRL_CORNER=$(STA_$*) sta -no_init -exit flow/ctrl_sta.tcl > $@ 2>&1 || { cat $@; exit 1; }
+	CTRL_CORNER=$(LIBERTY_$*) sta -no_init -exit flow/ctrl_sta.tcl > $@ 2>&1 || { cat $@; exit 1; }
 
 # MAIN JOB AND TESTS
 RUNS := build/signoff

@@ -12,23 +12,25 @@ Rclock clock_source clk 1k
 
 Xbuffer vin 0 clk ckc ckd clock_buffer
 
-* CKC LOAD, STRONGARM TAIL AND RESET SWITCHES
-Xtail 0 ckc 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
-Xreset1 vin_load ckc vin_load vin_load sg13_lv_pmos w=3u l=0.13u ng=1
-Xreset2 vin_load ckc vin_load vin_load sg13_lv_pmos w=3u l=0.13u ng=1
-Xreset3 vin_load ckc vin_load vin_load sg13_lv_pmos w=3u l=0.13u ng=1
-Xreset4 vin_load ckc vin_load vin_load sg13_lv_pmos w=3u l=0.13u ng=1
+* CKC LOAD, THE COMPARATOR
+* VOUT 1 mV below VREF, so DEC stays high and the latch settles the same way
+* every period.
+Vref ref_source 0 0.9
+Rref ref_source inp 10k
+Vout out_source 0 0.899
+Rout out_source inn 1
+Xcomparator vin_load 0 ckc inp inn dec decb xp xn comparator
+Xwire_ckc ckc 0 cparasitic C=8f
 
-* CKD LOAD, CLOCK GATE, DIRECT FLIP-FLOPS, CLOCK TREE ROOT
-Rgate vin_load gate_enable 1k
+* CKD LOAD, THE CONTROLLER INPUTS
+* The decision and TEST registers and the state clock's delay cell, with the
+* wire of the core.
 Rreset vin_load reset_release 1k
-Rdata 0 data_low 1k
-Xgate gated_clock ckd gate_enable vin_load 0 sg13g2_lgcp_1
-Xsync1 sync1 sync1_n ckd data_low reset_release vin_load 0 sg13g2_dfrbp_1
-Xsync2 sync2 sync2_n ckd data_low reset_release vin_load 0 sg13g2_dfrbp_1
-Xtest test test_n ckd data_low reset_release vin_load 0 sg13g2_dfrbp_1
-Xroot1 root1 ckd vin_load 0 sg13g2_buf_8
-Xroot2 root2 ckd vin_load 0 sg13g2_buf_8
+Xdecision decision decision_n ckd dec reset_release vin_load 0 sg13g2_dfrbp_2
+Xtest test ckd dec reset_release vin_load 0 sg13g2_dfrbpq_1
+Xstate_delay state_delayed ckd vin_load 0 sg13g2_dlygate4sd3_1
+Xstate_buffer state_clock state_delayed vin_load 0 sg13g2_buf_1
+Xwire_ckd ckd 0 cparasitic C=25f
 
 .control
 set num_threads=1
@@ -51,6 +53,7 @@ setscale time_ns
 meas tran ckc_delay_ns trig v(clk) val=$half rise=3 targ v(ckc) val=$half rise=3
 meas tran ckd_lag_ns trig v(ckc) val=$half rise=3 targ v(ckd) val=$half rise=3
 meas tran ckd_lag_fall_ns trig v(ckc) val=$half fall=3 targ v(ckd) val=$half fall=3
+meas tran clk_to_ckd_ns trig v(clk) val=$half rise=3 targ v(ckd) val=$half rise=3
 
 let time_ps = time*1e12
 setscale time_ps

@@ -7,15 +7,16 @@ link_design ring_controller
 read_sdc flow/ctrl.sdc
 
 set decision_net [get_nets decision]
+set decision_nets [get_nets {decision decision_n}]
 set decision_clock_pin [get_pins -of_objects [get_cells -of_objects [get_pins -of_objects $decision_net -filter "direction == output"]] -filter "name == CLK"]
 set state_clock_pins [get_pins -of_objects [get_nets ring_clock*] -filter "direction == input"]
-set gate_enables [get_pins ring_gate_*/SCE]
+set gate_enables [get_pins ring_gate*/SCE]
 set outputs [get_ports {ON[*]}]
 
 # PATHS
 report_checks -path_delay max -through $decision_net -to $outputs -format full_clock_expanded -digits 3
 report_checks -path_delay max -from $state_clock_pins -to $outputs -format full_clock_expanded -digits 3
-report_checks -path_delay max -through $decision_net -to [concat [all_registers -data_pins] $gate_enables] \
+report_checks -path_delay max -through $decision_nets -to [concat [all_registers -data_pins] $gate_enables] \
   -format full_clock_expanded -digits 3
 report_checks -path_delay min -digits 3
 report_checks -path_delay max -group_path_count 3 -digits 3
@@ -40,11 +41,11 @@ proc worst {what args} {
 
 lassign [worst "the dither pair" -through $decision_net -to $outputs] dither_arrival dither_slack
 lassign [worst "the main code" -from $state_clock_pins -to $outputs] main_arrival main_slack
-lassign [worst "the state select" -through $decision_net -to [concat [all_registers -data_pins] $gate_enables]] \
+lassign [worst "the state select" -through $decision_nets -to [concat [all_registers -data_pins] $gate_enables]] \
   select_arrival select_slack
 
 set state_clock_lag 1e9
-foreach pin [get_pins ring_gate_*/GCLK] {
+foreach pin [get_pins ring_gate*/GCLK] {
   set state_clock_lag [expr {min($state_clock_lag, [get_property $pin arrival_min_rise])}]
 }
 set state_clock_lag [expr {$state_clock_lag - [get_property $decision_clock_pin arrival_max_rise]}]

@@ -52,12 +52,24 @@ module ring_controller #(
 
   // DECISION REGISTER
   // DEC reaches this flip-flop and no other ring register, so a decision
-  // that changes at the edge cannot split the ring state.
+  // that changes at the edge cannot split the ring state. Its output feeds
+  // two buffers alone, one for the dither gates and one for the state.
   logic decision;
+  logic decision_n;
+  logic decision_state_n;
 
-  always_ff @(posedge CKD or negedge ring_reset_n)
-    if (!ring_reset_n) decision <= 1'b0;
-    else decision <= DEC;
+  sg13g2_dfrbp_2 decision_register (
+      .Q(decision),
+      .Q_N(decision_n),
+      .CLK(CKD),
+      .D(DEC),
+      .RESET_B(ring_reset_n)
+  );
+
+  sg13g2_buf_8 state_select (
+      .X(decision_state_n),
+      .A(decision_n)
+  );
 
   // RING STATE
   // The stored arc holds the main units and the dither slot, n + 2 units from
@@ -71,7 +83,7 @@ module ring_controller #(
   logic tail_slot;  // slot at the tail, or full ring
   logic head_slot;  // slot at the head, or full ring
 
-  logic [2:0] ring_clock;  // two for the arc, one for the rest of the state
+  logic [3:0] ring_clock;  // eight flip-flops or fewer on each
   logic full;
 
   logic [UNITS-1:0] next_arc;
@@ -81,7 +93,7 @@ module ring_controller #(
   logic next_head_slot;
 
   for (genvar i = 0; i < UNITS; i++) begin : g_arc
-    always_ff @(posedge ring_clock[i/9] or negedge ring_reset_n)
+    always_ff @(posedge ring_clock[i/8] or negedge ring_reset_n)
       if (!ring_reset_n) arc[i] <= (i < 2);
       else arc[i] <= next_arc[i];
   end
@@ -90,16 +102,47 @@ module ring_controller #(
     if (!ring_reset_n) begin
       code <= '0;
       applied <= 1'b0;
-      run <= '0;
-      tail_slot <= 1'b0;
-      head_slot <= 1'b1;
     end else begin
       code <= next_code;
-      applied <= decision;
-      run <= next_run;
-      tail_slot <= next_tail_slot;
-      head_slot <= next_head_slot;
+      applied <= ~decision_state_n;
     end
+
+  always_ff @(posedge ring_clock[3] or negedge ring_reset_n)
+    if (!ring_reset_n) run <= '0;
+    else run <= next_run;
+
+  // FULL FLAG FOR THE DITHER GATES
+  // A copy of code[4] with no other load, so the main code reaches every
+  // dither gate one strong flip-flop after the state clock.
+  logic full_dither;
+
+  sg13g2_dfrbpq_2 full_register (
+      .Q(full_dither),
+      .CLK(ring_clock[3]),
+      .D(next_code[4]),
+      .RESET_B(ring_reset_n)
+  );
+
+  // SLOT FLAGS
+  // Each flag drives one input of every unit's output gate, so each is a
+  // strong kit flip-flop with no gate behind it. The head flag resets high,
+  // so it is stored inverted and read from Q_N.
+  logic head_clear;
+
+  sg13g2_dfrbpq_2 tail_slot_register (
+      .Q(tail_slot),
+      .CLK(ring_clock[3]),
+      .D(next_tail_slot),
+      .RESET_B(ring_reset_n)
+  );
+
+  sg13g2_dfrbp_2 head_slot_register (
+      .Q(head_clear),
+      .Q_N(head_slot),
+      .CLK(ring_clock[3]),
+      .D(~next_head_slot),
+      .RESET_B(ring_reset_n)
+  );
 
   // ARC COPY FOR THE NEXT STATE
   // The next-state logic reads the arc through one buffer a bit, so each arc
@@ -113,30 +156,16 @@ module ring_controller #(
 
   // PARKED CLOCK GATE
   // Parked with a low decision, the state is a fixed point apart from the run
-  // count, which the next high decision restarts anyway. Three gate cells of
-  // nine to eleven flip-flops each give every state register nearly the same
+  // count, which the next high decision restarts anyway. Four gate cells of
+  // at most eight flip-flops each give every state register nearly the same
   // clock. The decision goes straight to the scan enable, the second input of
   // each gate cell's OR, because the cells latch it one delay after CKD.
   logic ring_busy;
 
   assign ring_busy = applied | (code != '0);
 
-  sg13g2_slgcp_1 ring_gate_0 (
-      .GCLK(ring_clock[0]),
-      .CLK (state_clock),
-      .GATE(ring_busy),
-      .SCE (decision)
-  );
-
-  sg13g2_slgcp_1 ring_gate_1 (
-      .GCLK(ring_clock[1]),
-      .CLK (state_clock),
-      .GATE(ring_busy),
-      .SCE (decision)
-  );
-
-  sg13g2_slgcp_1 ring_gate_2 (
-      .GCLK(ring_clock[2]),
+  sg13g2_slgcp_1 ring_gate[3:0] (
+      .GCLK(ring_clock),
       .CLK (state_clock),
       .GATE(ring_busy),
       .SCE (decision)
@@ -166,8 +195,15 @@ module ring_controller #(
     logic step_down;
     logic [4:0] option_code;
 
+    // A reversal after a run of 2K that moved n restarts the count at K, so n
+    // steps back on that same edge instead of overshooting by another K
+    // periods. A run held at either end of the code moved nothing to take back.
+    logic take_back;
+
+    assign take_back = (run == RUN_BITS'(RUN_MAX)) && (HIGH ? (code != '0) : !full);
+
     always_comb begin
-      if (HIGH != applied) option_run = RUN_BITS'(1);
+      if (HIGH != applied) option_run = take_back ? RUN_BITS'(K) : RUN_BITS'(1);
       else if (run == RUN_BITS'(RUN_MAX)) option_run = run;
       else option_run = run + 1'b1;
     end
@@ -248,21 +284,60 @@ module ring_controller #(
                            ~HIGH | option_code[4]};
   end
 
-  assign {next_arc, next_code, next_run, next_tail_slot, next_head_slot} =
-      decision ? candidate[1] : candidate[0];
+  // One kit multiplexer a state bit, so the registered decision passes one
+  // buffer and one select to each state flip-flop.
+  logic [STATE_BITS-1:0] next_state;
+
+  sg13g2_mux2_1 state_mux[STATE_BITS-1:0] (
+      .X (next_state),
+      .A0(candidate[1]),
+      .A1(candidate[0]),
+      .S (decision_state_n)
+  );
+
+  assign {next_arc, next_code, next_run, next_tail_slot, next_head_slot} = next_state;
 
   // UNIT OUTPUTS
-  // The slot follows the registered decision alone. The keep attributes hold
-  // each output to a NAND of three terms, with the slot flags one gate from
-  // the end, because they drive every unit and arrive behind a buffer.
-  for (genvar i = 0; i < UNITS; i++) begin : g_unit
-    (* keep *) wire tail_run = arc[i] & arc[(i+UNITS-1)%UNITS] & arc[(i+UNITS-2)%UNITS];
-    (* keep *) wire head_run = arc[i] & arc[(i+1)%UNITS] & arc[(i+2)%UNITS];
-    (* keep *) wire tail_kept_n = ~(tail_run & tail_slot);
-    (* keep *) wire head_kept_n = ~(head_run & head_slot);
-    (* keep *) wire dither_n = ~(decision & (arc[i] | full));
+  // Each output is a NAND of the kept pairs and the dither term, so the
+  // registered decision passes one buffer and two gates to ON. The last two
+  // gates are placed here, because the co-simulation view takes their inputs
+  // and draws them on transistors.
+  logic decision_dither;
 
-    assign ON[i] = ~(tail_kept_n & head_kept_n & dither_n);
+  sg13g2_buf_16 dither_buffer (
+      .X(decision_dither),
+      .A(decision)
+  );
+
+  logic [UNITS-1:0] tail_run;
+  logic [UNITS-1:0] head_run;
+  logic [UNITS-1:0] kept_n;
+  logic [UNITS-1:0] dither_n;
+
+  for (genvar i = 0; i < UNITS; i++) begin : g_run
+    assign tail_run[i] = arc[i] & arc[(i+UNITS-1)%UNITS] & arc[(i+UNITS-2)%UNITS];
+    assign head_run[i] = arc[i] & arc[(i+1)%UNITS] & arc[(i+2)%UNITS];
   end
+
+  sg13g2_a22oi_1 kept_gate[UNITS-1:0] (
+      .Y (kept_n),
+      .A1(tail_run),
+      .A2({UNITS{tail_slot}}),
+      .B1(head_run),
+      .B2({UNITS{head_slot}})
+  );
+
+  sg13g2_o21ai_1 dither_gate[UNITS-1:0] (
+      .Y (dither_n),
+      .A1(arc),
+      .A2({UNITS{full_dither}}),
+      .B1({UNITS{decision_dither}})
+  );
+
+  sg13g2_nand2_2 last_gate[UNITS-1:0] (
+      .Y(ON),
+      .A(kept_n),
+      .B(dither_n)
+  );
 
 endmodule

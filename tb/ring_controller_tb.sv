@@ -244,6 +244,19 @@ module ring_controller_tb;
       end
     join
 
+    // TAKE-BACK AFTER A RUN OF 2K
+    // n climbs on every edge once the run reaches 2K, and the first low
+    // decision after it steps n back at once.
+    expected = '{2, 2, 3, 3, 3, 4, 5, 6, 7, 8, 5, 5, 5, 4, 3, 2, 1, 0, 0};
+    @(posedge ckd);
+    fork
+      expect_counts("take-back after a run of 2K");
+      begin
+        hold_decision(1'b1, 10);
+        hold_decision(1'b0, 9);
+      end
+    join
+
     // RANDOM DECISIONS
     loop_decisions(3000);
     drop_enable_clocked();

@@ -63,7 +63,7 @@ module ring_reference #(
       new_code = code;
 
       // RUN COUNT
-      if (next != decision) new_run = 1;
+      if (next != decision) new_run = (run == 2 * K && (next ? code > 0 : code < 16)) ? K : 1;
       else new_run = (run < 2 * K) ? run + 1 : run;
       step = (new_run == K) || (new_run == 2 * K);
 

@@ -13,6 +13,6 @@ module sg13g2_slgcp_1 (
   always @(CLK or GATE or SCE)
     if (!CLK) enabled = GATE | SCE;
 
-  assign #0.21 GCLK = CLK & enabled;  // typical Liberty delay into eleven flip-flops
+  assign #0.21 GCLK = CLK & enabled;  // about the typical Liberty delay
 
 endmodule

@@ -11,7 +11,7 @@ T {1.3u / 2u: light load on CLK,
 sized to drive the CKC stage} -460 170 0 0 0.15 0.15 {}
 T {4.5u / 9u, two fingers: CKC edges
 about 90 ps into 50 fF at ss_hot} -260 170 0 0 0.15 0.15 {}
-T {Six starved stages: 0.3u switches, each fed through 0.15u by 0.27u
+T {Six starved stages: 0.3u switches, each fed through 0.2u by 0.27u
 limiters held on by the rails. Short limiters keep the lag nearly
 flat in temperature (1.55 ns at ss_cold, 1.75 ns at ss_hot) while
 it still follows the MOS corner and VIN (0.65 ns at ff_cold).} -20 270 0 0 0.15 0.15 {}
@@ -86,7 +86,7 @@ C {lab_pin.sym} -100 20 0 1 {name=l17 lab=CKC}
 C {lab_pin.sym} -100 80 0 1 {name=l18 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPS1
 l=0.27u
-w=0.15u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -122,7 +122,7 @@ C {lab_pin.sym} 20 100 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 20 130 0 1 {name=l30 lab=PD1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNS1
 l=0.27u
-w=0.15u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -141,7 +141,7 @@ C {lab_pin.sym} 80 20 0 1 {name=l35 lab=D1}
 C {lab_pin.sym} 80 80 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MPS2
 l=0.27u
-w=0.15u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -177,7 +177,7 @@ C {lab_pin.sym} 220 100 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 220 130 0 1 {name=l48 lab=PD2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MNS2
 l=0.27u
-w=0.15u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -196,7 +196,7 @@ C {lab_pin.sym} 280 20 0 1 {name=l53 lab=D2}
 C {lab_pin.sym} 280 80 0 1 {name=l54 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MPS3
 l=0.27u
-w=0.15u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -232,7 +232,7 @@ C {lab_pin.sym} 420 100 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 420 130 0 1 {name=l66 lab=PD3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MNS3
 l=0.27u
-w=0.15u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -251,7 +251,7 @@ C {lab_pin.sym} 480 20 0 1 {name=l71 lab=D3}
 C {lab_pin.sym} 480 80 0 1 {name=l72 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MPS4
 l=0.27u
-w=0.15u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -287,7 +287,7 @@ C {lab_pin.sym} 620 100 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 620 130 0 1 {name=l84 lab=PD4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MNS4
 l=0.27u
-w=0.15u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -306,7 +306,7 @@ C {lab_pin.sym} 680 20 0 1 {name=l89 lab=D4}
 C {lab_pin.sym} 680 80 0 1 {name=l90 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MPS5
 l=0.27u
-w=0.15u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -342,7 +342,7 @@ C {lab_pin.sym} 820 100 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} 820 130 0 1 {name=l102 lab=PD5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MNS5
 l=0.27u
-w=0.15u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -361,7 +361,7 @@ C {lab_pin.sym} 880 20 0 1 {name=l107 lab=D5}
 C {lab_pin.sym} 880 80 0 1 {name=l108 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MPS6
 l=0.27u
-w=0.15u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -397,7 +397,7 @@ C {lab_pin.sym} 1020 100 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 1020 130 0 1 {name=l120 lab=PD6}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MNS6
 l=0.27u
-w=0.15u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_nmos
