@@ -42,11 +42,12 @@ dc vout 0.88 0.92 0.02
 let unit_slope_ms = (i(vout)[0]-i(vout)[2])/0.04*1e3
 print unit_slope_ms
 
-* all eighteen off
+* all eighteen off, bleeder against leakage
 alter vsingle dc = 0
 op
-let off_leak_ua = i(vout)*1e6
-print off_leak_ua
+let bleed_margin_ua = -i(vout)*1e6
+print bleed_margin_ua
+set margin = $&bleed_margin_ua
 
 * gate edges of unit 17 beside sixteen on
 let level = v(supply)
@@ -66,6 +67,17 @@ meas tran gate_fall_ps trig v(xarray.gate[17]) val=$high fall=1 targ v(xarray.ga
 meas tran gate_rise_ps trig v(xarray.gate[17]) val=$low rise=1 targ v(xarray.gate[17]) val=$high rise=1
 meas tran driver_on_ps trig v(on_switched) val=$half rise=1 targ v(xarray.gate[17]) val=$half fall=1
 meas tran driver_off_ps trig v(on_switched) val=$half fall=1 targ v(xarray.gate[17]) val=$half rise=1
+
+* bleeder alone at VIN equal to VOUT
+* With no drop across the off switches they carry no current, so VOUT sees
+* the bleeder alone and the leakage is the difference from the first point.
+alter vgroup dc = 0
+alter vsingle dc = 0
+alter vsupply dc = 0.9
+op
+let bleed_ua = -i(vout)*1e6
+let off_leak_ua = bleed_ua - $margin
+print bleed_ua off_leak_ua
 .endc
 
 .end

@@ -6,7 +6,7 @@ S {}
 E {}
 T {UNIT DRIVERS} 40 20 0 0 0.3 0.3 {}
 T {POWER UNITS} 340 20 0 0 0.3 0.3 {}
-T {WIRE LOADS} 560 20 0 0 0.3 0.3 {}
+T {BLEEDER} 560 20 0 0 0.3 0.3 {}
 T {4.4u, two fingers: gate rise about
 110 ps at ss_hot into 40 fF of unit
 gate, leaving room for routing} 140 60 0 0 0.15 0.15 {}
@@ -19,10 +19,9 @@ quarter of the unit drop at ss_hot,
 T {1.5u by 1.7u, about 370 ohm at ss_hot,
 so the unit follows the resistor and
 ff_cold stays under 3 times ss_hot} 440 180 0 0 0.15 0.15 {}
-T {4f: driver to unit gate
-inside one slice} 270 140 0 0 0.15 0.15 {}
-T {25f each: VIN and VOUT straps
-along a row of 18 slices} 560 140 0 0 0.15 0.15 {}
+T {0.5u by 30u rhigh, about 10 uA at tt;
+sinks several times the leakage of the
+18 off units at ff, 125 C and 1.32 V} 600 100 0 0 0.15 0.15 {}
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -200 -70 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 -40 0 0 {name=p3 lab=VOUT}
@@ -51,13 +50,6 @@ C {lab_pin.sym} 80 220 0 0 {name=l5 lab=ON[17:0]}
 C {lab_pin.sym} 120 190 0 1 {name=l6 lab=GATE[17:0]}
 C {lab_pin.sym} 120 220 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 120 250 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 250 150 0 0 {name=CG[17:0]
-model=cparasitic
-C=4f
-spiceprefix=X
-}
-C {lab_pin.sym} 250 120 0 1 {name=l9 lab=GATE[17:0]}
-C {lab_pin.sym} 250 180 0 1 {name=l10 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MSW[17:0]
 l=0.13u
 w=26u
@@ -81,17 +73,14 @@ m=1
 }
 C {lab_pin.sym} 420 200 0 1 {name=l15 lab=DRAIN[17:0]}
 C {lab_pin.sym} 420 260 0 1 {name=l16 lab=VOUT}
-C {sg13g2_pr/cap_cpara.sym} 580 100 0 0 {name=CVIN
-model=cparasitic
-C=25f
+C {sg13g2_pr/rhigh.sym} 580 110 0 0 {name=RBL
+w=0.5e-6
+l=30e-6
+model=rhigh
+body=VSS
 spiceprefix=X
+b=0
+m=1
 }
-C {lab_pin.sym} 580 70 0 1 {name=l17 lab=VIN}
-C {lab_pin.sym} 580 130 0 1 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 680 100 0 0 {name=CVOUT
-model=cparasitic
-C=25f
-spiceprefix=X
-}
-C {lab_pin.sym} 680 70 0 1 {name=l19 lab=VOUT}
-C {lab_pin.sym} 680 130 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 580 80 0 1 {name=l9 lab=VOUT}
+C {lab_pin.sym} 580 140 0 1 {name=l10 lab=VSS}
