@@ -14,7 +14,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Place a kit device with its own origin at (x, y).
+# kit device with its own origin at (x, y)
 proc device {name generator orientation x y args} {
     box 0 0 0 0
     magic::gencell sg13g2::$generator $name {*}$args
@@ -39,6 +39,7 @@ rect m1 0 0.25 $pitch 1.05
 device driver_n sg13_lv_nmos 0 $center 2.35 w 1.2 l 0.13 nf 2 topc 1 botc 0 conn_gates 1 viagate 0
 device driver_p sg13_lv_pmos 0 $center 4.8 w 2.2 l 0.13 nf 2 topc 0 botc 1 conn_gates 1 viagate 0
 
+# driver rails, ON input and GATE line
 foreach side {-0.51 0.51} {
     set x [expr {$center + $side}]
     rect m1 [expr {$x - 0.15}] 0.95 [expr {$x + 0.15}] 1.8
@@ -72,10 +73,12 @@ for {set column -4} {$column <= 4} {incr column} {
 }
 rect m3 0.6 8.85 [expr {$pitch - 0.6}] 12.5
 
-# ballast
+# ballast, heads doubled on Via2
 device ballast rppd 0 $center 13.3 w 1.5 l 1.7 bar 0 guard 0
-rect via2 [expr {$center - 0.6}] 12.11 [expr {$center + 0.6}] 12.31
-rect via2 [expr {$center - 0.6}] 14.29 [expr {$center + 0.6}] 14.49
+rect m2 [expr {$center - 0.68}] 11.6 [expr {$center + 0.68}] 12.395
+rect via2 [expr {$center - 0.6}] 11.7 [expr {$center + 0.6}] 12.31
+rect m2 [expr {$center - 0.68}] 14.205 [expr {$center + 0.68}] 15.0
+rect via2 [expr {$center - 0.6}] 14.29 [expr {$center + 0.6}] 14.9
 
 # ARRAY
 load power_array
@@ -98,17 +101,13 @@ rect m1 -2.4 0.25 0 1.05
 pin VSS m1 -2.4 0.25 -1.4 1.05
 
 # BLEEDER
+# Laid under the VOUT strap, with its VSS end brought down the left edge.
 device bleeder rhigh 90 13.5 16.4 w 0.5 l 30 bar 0 guard 0
-select cell bleeder
-puts "bleeder at [box values]"
-select clear
 rect m2 -1.84 0.35 -1.64 16.6
 rect via1 -1.84 0.45 -1.64 0.85
 rect m2 28.555 16.2 28.925 16.6
 rect via2 28.64 16.3 28.84 16.5
 
-puts "FEEDBACK [feedback count]"
-for {set i 0} {$i < [feedback count]} {incr i} {feedback find $i; puts "FB [box values] [feedback why]"}
 # GDS
 # Magic leaves EXTBlock off rppd and rhigh, and nSD off rhigh, so both are
 # added from each resistor cell's own pSD before the kit's DRC sees the file.
@@ -131,6 +130,6 @@ for cell in layout.each_cell():
     if cell.name.startswith("rhigh"):
         cell.shapes(nsd).insert(cell.shapes(psd))
 layout.write(sys.argv[2])
-} $raw build/layout/power_array.gds
+} $raw build/layout/power_array.gds 2>@ stderr
 file delete $raw
 quit -noprompt
