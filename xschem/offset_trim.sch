@@ -293,20 +293,3 @@ C {devices/lab_pin.sym} 1520 110 0 0 {name=l85 sig_type=std_logic lab=CP[3]}
 C {devices/lab_pin.sym} 1480 140 0 0 {name=l86 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l87 sig_type=std_logic lab=CP[3]}
 C {devices/lab_pin.sym} 1520 140 0 0 {name=l88 sig_type=std_logic lab=VSS}
-
-T {WIRE LOADS} 900 320 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 900 420 0 0 {name=CW1
-model=cparasitic
-C=1f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 900 390 0 0 {name=l89 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 900 450 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 420 0 0 {name=CW2
-model=cparasitic
-C=1f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1000 390 0 0 {name=l91 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1000 450 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {CW1 CW2: 1 fF, the XP and XN spines along each bank} 1040 410 0 0 0.2 0.2 {}
