@@ -122,9 +122,9 @@ test: all
 
 # RUNS OUTSIDE CI
 # The gate-level controller on transistors in the whole circuit, at the corner
-# where its paths are slowest.
+# of the slow Liberty view's temperature.
 gatelevel: all
-	signoff sim signoff/dldo.toml gatelevel --corner ss_cold
+	signoff sim signoff/dldo.toml gatelevel --corner ss_hot
 
 clean:
 	rm -rf build

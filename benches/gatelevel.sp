@@ -29,5 +29,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata loop.txt vout units decision
 .endc
-.option interp
+.option interp klu
 .end

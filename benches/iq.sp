@@ -10,6 +10,9 @@ vsup vsupply 0 {vdd}
 vload load_set 0 0
 .ic v(vout)=0.905
 
+* KLU halved this run on this machine with the same quiescent current.
+.option klu
+
 .control
 set num_threads=1
 save i(vsup) v(units)

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
 through the plan by hand and with small discrete loop models; no circuit was simulated in the review.
-A second review of the plan added cases S1 to S4. The table keeps the failing case, its severity, the fix
-and the test or run that covers it. Where a run is named, its result is in the README's results table.
+A second review of the plan added cases S1 to S4, and a review of the first circuit as built added A1 to
+A12. The table keeps the failing case, its severity, the fix and the test or run that covers it. Where a
+run is named, its result is in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +133,81 @@ and the test or run that covers it. Where a run is named, its result is in the R
      - recovery_ns is measured from the step to the last time VOUT lies outside the band of the last 100
        periods, widened by 2 mV on both edges.
      - The droop bench's post measurement and its pytest case of an overshoot after the first return.
+   * - A1
+     - The loop benches ran the controller with typical logic delays and a fixed 450 ps output delay at
+       every corner, so the main code reached the unit gates about 0.8 ns earlier at ss_hot than the
+       synthesised netlist would.
+     - high
+     - The co-simulation view is the synthesised netlist with the SDF delays of the Liberty corner nearest
+       the supply (slow at 1.10 V, fast at 1.32 V, typical at tt). It gives the inputs of each unit's last
+       gate, and the last gate (sg13g2_nand2_2) is on transistors into the real ON wire and driver. d_cosim
+       adds 50 ps to every output, recorded with the design failures.
+     - The loop benches at the four corners; ``make gatelevel`` (the whole circuit with the gate-level
+       controller on transistors at ss_hot), recorded in the README.
+   * - A2, A9
+     - After a run of 2K the reversal brought n back only at the K cadence, so the loop overshot after
+       the load step (recovery 308 ns at ss_hot) and at start-up (1.11 V at ff_cold).
+     - high
+     - A reversal after a run of 2K that moved n restarts the run count at K, so n steps back on the same
+       edge. A run held at either end of the code moved nothing and restarts at 1.
+     - The logic bench (a directed take-back sequence and 9,000 random periods against the reference
+       model, which has the same rule); recovery and overshoot_mv in the droop bench, overshoot_mv in the
+       startup bench, with pytest cases of known answer.
+   * - A3
+     - The controller could not close timing in the stock flow with the 5 % derate.
+     - high
+     - Kit output gates (a22oi_1 for the kept pairs, nand2_2 with the dither term), four clock-gate cells
+       of at most eight flip-flops, the decision register split between the dither and state trees, a
+       32 fF ON load and the derate in the SDC.
+     - OpenSTA of the synthesised netlist at the slow and fast Liberty corners (make controller). The
+       dither and main-code budgets and the select path still miss; three attempts are recorded with the
+       design failures and the misses stand on the pending list.
+   * - A4
+     - CI would pass 120 minutes on a two-core machine once the model and the extracted blocks come in.
+     - high
+     - KLU for the gate-level runs; XSPICE step control was measured on the startup bench at tt and not
+       adopted, because it moved the ripple from 13.0 to 18.3 mV.
+     - CPU time of every bench, the total and a two-core projection in the README.
+   * - A5
+     - Neither circuit fault was sure to be caught as planned.
+     - medium
+     - The power-array fault halves the switch in the slice that all 18 units share, in the schematic and
+       the layout script alike.
+     - The faults check of ``signoff run`` (array_current at ss_hot falls to 5.22 mA in a trial run).
+   * - A6
+     - The comparator and clock_buffer benches gated nothing.
+     - high
+     - Own rows: ckd_late (CLK to CKD at most 1.9 ns), dec_margin (DEC settled at least 0.2 ns before CKD at
+       1 mV overdrive and trim codes 0, +15 and -15) and vref_kick (at most 1 mV). The clock_buffer bench
+       loads CKC with the comparator and CKD with the controller's input cells; the comparator bench loads
+       DEC and CKD with the same cells.
+     - Those rows at the four corners.
+   * - A7
+     - VOUT drifted up at no load at hot corners, because nothing sank the off array's leakage.
+     - high
+     - An rhigh bleeder of about 89 kohm inside the power array (15.5 uA against 3.1 uA of leakage at ff,
+       125 C and 1.32 V).
+     - The bleeder row on the array bench at -40 C and 125 C at every corner; the quiescent row includes
+       the bleeder.
+   * - A8
+     - Every co-simulation run started with all 18 units on while EN was low.
+     - medium
+     - Each output of the view is inverted inside SPICE, so an output that Icarus has not driven yet, or an
+       unknown one, leaves the unit off.
+     - The startup trace from time 0 (no unit gate falls before the first CLK edge after EN).
+   * - A10
+     - Rails and straps carried no resistance, and extraction adds capacitance only.
+     - medium
+     - Strap resistances in dldo_core from the drawn array (VIN 0.43 ohm, VOUT 0.48 ohm, VSS 8.4 ohm), with
+       the comparator and trim, and the clock buffer and controller, on their own estimated branches.
+     - The loop benches.
+   * - A11
+     - ff_cold sits at the lco_mode limit at 3 mA, and one phase of the VIN sine was tried.
+     - medium
+     - A load sweep at ff_cold, a second sine phase and the unit current at 1.32 V, outside CI.
+     - Crossings record in the README.
+   * - A12
+     - The product trims once at one temperature, while the rows trim at each corner.
+     - medium
+     - The offset across temperature for the code searched at 25 C goes in the datasheet.
+     - Datasheet (not written yet; on the pending list).

@@ -1,19 +1,34 @@
 .subckt dldo_core VIN VSS VREF VOUT CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST
 
+* STRAPS
+* The array's VIN and VOUT straps are Metal3 and Metal4 in parallel, 5.05 um and
+* 4.5 um wide, 97.5 um from the pins to the farthest slice (0.85 and 0.95 ohm);
+* its VSS strap is 0.8 um of Metal1 (17 ohm). The load is spread along the row,
+* so each is taken at half. The comparator and trim, and the clock buffer and
+* controller, each get their own VIN and VSS branch, estimated at 50 um of 2 um
+* Metal3 (2.6 ohm). VOUT is sensed at the pin.
+rvin_array VIN vin_array 0.43
+rvout_array vout_array VOUT 0.48
+rvss_array VSS vss_array 8.4
+rvin_sense VIN vin_sense 2.6
+rvss_sense VSS vss_sense 2.6
+rvin_logic VIN vin_logic 2.6
+rvss_logic VSS vss_logic 2.6
+
 * CLOCK
-xclock VIN VSS CLK CKC CKD clock_buffer
+xclock vin_logic vss_logic CLK CKC CKD clock_buffer
 
 * COMPARATOR AND TRIM
-xcomp VIN VSS CKC VREF VOUT DEC DECB XP XN comparator
-xtrim VIN VSS XP XN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 offset_trim
+xcomp vin_sense vss_sense CKC VREF VOUT DEC DECB XP XN comparator
+xtrim vin_sense vss_sense XP XN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 offset_trim
 
 * CONTROLLER
-xctrl VIN VSS CKD EN DEC
+xctrl vin_logic vss_logic CKD EN DEC
 + ON17 ON16 ON15 ON14 ON13 ON12 ON11 ON10 ON9
 + ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0 TEST dldo_ctrl
 
 * POWER ARRAY
-xarray VIN VSS VOUT
+xarray vin_array vss_array vout_array
 + ON17 ON16 ON15 ON14 ON13 ON12 ON11 ON10 ON9
 + ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0 power_array
 

@@ -64,8 +64,10 @@ def steady(trace, marks):
 
 
 def startup(trace, marks):
-    settle = measure.settle_time(trace["time"], trace["vout"], marks["vref"], marks["en_ns"] * 1e-9)
-    return {"settle_ns": settle * 1e9, **steady(trace, marks)}
+    enable = marks["en_ns"] * 1e-9
+    settle = measure.settle_time(trace["time"], trace["vout"], marks["vref"], enable)
+    overshoot = measure.overshoot(trace["time"], trace["vout"], marks["vref"], enable)
+    return {"settle_ns": settle * 1e9, "overshoot_mv": overshoot * 1e3, **steady(trace, marks)}
 
 
 def load(trace, marks):
@@ -83,9 +85,11 @@ def droop(trace, marks):
     time, vout = trace["time"], trace["vout"]
     period = marks["period_ns"] * 1e-9
     step = marks["step_ns"] * 1e-9
+    level = measure.level_before(time, vout, step, period)
     return {
         "droop_mv": measure.droop(time, vout, step, period) * 1e3,
         "recovery_ns": measure.recovery_time(time, vout, step, period) * 1e9,
+        "overshoot_mv": measure.overshoot(time, vout, level, step) * 1e3,
     }
 
 

@@ -77,10 +77,21 @@ def code_span(codes):
     return float(np.max(codes) - np.min(codes))
 
 
+def level_before(time, vout, step, period, before=50):
+    """Mean of VOUT over the periods before the step."""
+    return vout[window(time, step - before * period, step)].mean()
+
+
 def droop(time, vout, step, period, before=50, after=20):
     """Mean over the periods before the step less the minimum in the first periods after it."""
-    level = vout[window(time, step - before * period, step)].mean()
+    level = level_before(time, vout, step, period, before)
     return level - vout[window(time, step, step + after * period)].min()
+
+
+def overshoot(time, vout, level, start):
+    """Peak of VOUT above level from start to the end of the run, 0 where it never rises above."""
+    peak = vout[window(time, start, time[-1] + 1e-12)].max()
+    return max(peak - level, 0.0)
 
 
 def recovery_time(time, vout, step, period, tail=100, tolerance=2e-3):

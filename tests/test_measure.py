@@ -178,3 +178,29 @@ def test_garbled_marks_fail(tmp_path):
 
 def test_missing_run_folder_fails(tmp_path):
     assert loop.main(["droop", str(tmp_path / "absent")]) == 1
+
+
+# OVERSHOOT
+
+def test_overshoot_is_the_peak_above_the_level_after_the_start():
+    time = grid(60)
+    vout = ripple(time, 0.9, 5e-3) + 30e-3 * np.exp(-((time - 300e-9) / 20e-9) ** 2)
+    assert measure.overshoot(time, vout, 0.9, 100e-9) * 1e3 == pytest.approx(35, abs=0.3)
+
+
+def test_overshoot_ignores_a_higher_peak_before_the_start():
+    time = grid(60)
+    vout = 0.9 + 50e-3 * np.exp(-((time - 100e-9) / 10e-9) ** 2) + 12e-3 * np.exp(-((time - 400e-9) / 10e-9) ** 2)
+    assert measure.overshoot(time, vout, 0.9, 250e-9) * 1e3 == pytest.approx(12, abs=0.1)
+    assert measure.overshoot(time, vout, 0.9, 50e-9) * 1e3 == pytest.approx(50, abs=0.1)
+
+
+def test_overshoot_is_zero_below_the_level():
+    time = grid(20)
+    assert measure.overshoot(time, ripple(time, 0.85), 0.9, 0) == 0.0
+
+
+def test_overshoot_after_the_run_fails():
+    time = grid(20)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(time, ripple(time), 0.9, 300e-9)
