@@ -87,6 +87,9 @@ VNN noise_inn 0 DC 0.9 AC 1
 RNP noise_supply noise_xp 1k
 RNN noise_supply noise_xn 1k
 
+* The kit's MOS stalled one staircase at ss_cold with the default tolerance.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 let half = 0
@@ -94,7 +97,7 @@ let supply = 0
 
 * TRIP POINT AND DECISION AT EACH TRIM CODE
 * Codes 0, +15 and -15 in turn. For each, a 5 mV staircase places the trip point
-* within 2.5 mV and a 0.25 mV staircase about it within 0.125 mV. DEC is averaged
+* within about 2.5 mV and a 0.5 mV staircase about it within 0.25 mV. DEC is averaged
 * over the 21 decision slots, each from 1.5 ns after a CLK rise, so the count of
 * ones places the trip point. The first slot must read 1 and the last 0; if not,
 * the trip point lies outside the staircase and the run ends on an undefined vector.
@@ -110,7 +113,7 @@ foreach side_value 0 1 0
   alterparam side = $side_value
   alterparam weight = $&weight_value
   let centre = 0
-  foreach step_value 5m 0.25m
+  foreach step_value 5m 0.5m
     alterparam ss = 1
     alterparam st = 0
     alterparam sc = $&centre

@@ -28,89 +28,97 @@ through d_cosim or as a synthesised netlist of sg13g2_stdcell cells on transisto
 
 ## Results
 
-All figures below come from `signoff sim signoff/dldo.toml BENCH --corner C` runs on this design's
-schematics: the xschem leaf cells on sg13_lv MOS, rppd and cap_cmim with estimated wire loads, joined by
-`spice/dldo_core.spice`. None comes from an extracted layout or from the loop model, neither of which
-exists yet. The loop benches run the controller through d_cosim with kit cells on transistors as its
-first and last stages; the iq bench runs the synthesised controller on transistors.
+All figures below come from one clean-clone run of `.ci/run` (`signoff run` whole on each configuration)
+of this design. The trim array and the power array are extracted from their Magic layouts (capacitance
+only, strap resistances estimated in `spice/dldo_core.spice`); the comparator and the clock buffer are
+schematics with estimated wire loads, so no loop row is on fully extracted transistors yet. None comes from
+the loop model, which is not written. The loop benches run the synthesised controller through d_cosim with
+the SDF delays of the corner's Liberty view and its last gates on transistors.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| function, function_typical: mean VOUT error at 3 mA | at most 25 mV | 0.72 | 0.97 | 0.57 | 1.39 | startup |
-| startup: settled within 25 mV | at most 1000 ns | 539 | 493 | 520 | 354 | startup |
-| ripple at 3 mA | at most 45 mV | 11.4 | 4.0 | 5.0 | 36.0 | startup |
-| lco_mode: main-code span | at most 1 | 0 | 0 | 0 | 1 | startup |
-| vout_1ma: mean error | at most 25 mV | 1.73 | 0.13 | 0.98 | 0.56 | load |
-| vout_6ma: mean error | at most 25 mV | 4.64 | 0.44 | 1.33 | 2.40 | load |
-| droop, 2 to 4 mA in 1 ns | at most 110 mV | 34.4 | 43.2 | 50.5 | 20.2 | droop |
-| recovery into the ripple band | at most 200 ns | 81 | 187 | **308, missed** | 0 | droop |
-| supply_noise: ripple rise, 30 mV at 5 MHz | at most 30 mV | 9.4 | 5.8 | 9.3 | 1.8 | vin_noise |
-| array_current: 16 units, 1.1 V, -40 C and 125 C | at least 6.0 mA | 7.46, 7.21 | 6.76, 6.51 | 6.76, 6.51 | 8.34, 8.13 | array |
-| quiescent, no load | at most 200 uA | 56.1 | | | | iq |
-| offset_trimmed, worst of 20 samples | at most 2 mV | 1.13 | 0.63 | 0.88 | 1.38 | offset |
-| trim_range: least margin beyond the untrimmed offset, 20 samples | at least 0 mV | 19.5 | 11.5 | 15.5 | 20.5 | offset |
-| offset_untrimmed, sigma of 20 samples (reported) | | 5.2 mV | 4.7 mV | 5.8 mV | 4.9 mV | offset |
+| function, function_typical: mean VOUT error at 3 mA | at most 25 mV | 0.14 | 1.20 | 1.37 | 4.00 | startup |
+| startup: settled within 25 mV | at most 1000 ns | 369 | 388 | 428 | 385 | startup |
+| ripple at 3 mA | at most 45 mV | 18.8 | 11.7 | 11.2 | 34.4 | startup |
+| lco_mode: main-code span | at most 1 | **2** | **3** | **2** | **2** | startup |
+| vout_1ma: mean error | at most 25 mV | 0.20 | 0.38 | 1.43 | 1.81 | load |
+| vout_6ma: mean error | at most 25 mV | 0.63 | 0.80 | 1.32 | 0.91 | load |
+| droop, 2 to 4 mA in 1 ns | at most 110 mV | 45.2 | 35.1 | 50.8 | 37.2 | droop |
+| recovery into the ripple band | at most 200 ns | 143 | 148 | 112 | 40 | droop |
+| supply_noise: ripple rise, 30 mV at 5 MHz | at most 30 mV | 5.4 | 5.8 | **46.8** | -0.2 | vin_noise |
+| array_current: 16 units, 1.1 V, -40 C and 125 C | at least 6.0 mA | 7.45, 7.20 | 6.76, 6.50 | 6.76, 6.50 | 8.33, 8.11 | array |
+| bleeder: bleed current less off leakage, -40 C and 125 C | at least 0 uA | 7.9, 11.1 | 6.4, 9.2 | 6.4, 9.2 | 10.6, 12.3 | array |
+| quiescent, no load | at most 200 uA | 59.0 | | | | iq |
+| offset_trimmed, worst of 20 samples | at most 2 mV | 0.63 | 0.38 | 0.63 | 0.63 | offset |
+| trim_range: least margin, 20 samples | at least 0 mV | 10.5 | 3.5 | 6.5 | 10.5 | offset |
+| ckd_late: CLK to CKD | at most 1.9 ns | 1.06 | 1.58 | 1.72 | 0.67 | clock_buffer |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | logic |
-| enable_clear (own row): units on after EN falls, CLK held | at most 0.5 | 0.0000014 | | | | enable |
-| ripple_stretch | at most 20 mV | 11.4 | 4.0 | 5.0 | **36.0, missed** | startup |
+| enable_clear: units on after EN falls, CLK held | at most 0.5 | 0.0000045 | | | | enable |
+| ripple_stretch | at most 20 mV | 18.8 | 11.7 | 11.2 | **34.4** | startup |
 | stress_balance, model_agreement, nbti_stretch | | not built | | | | model |
 | flow_setup, flow_hold, flow_routed | | not built | | | | flow |
 
-The loop benches set TRIM to the code that the trim search finds on the nominal schematic at each corner
-(-1 at tt, ss_cold and ff_cold, 0 at ss_hot).
+The comparator bench's rows were rerun at each corner with `signoff sim` after the run above, once the
+staircase was widened and its tolerance tightened: dec_margin (DEC settled before CKD, at least 0.2 ns)
+gives 0.32, 0.39, 0.55 and 0.194 ns at tt, ss_cold, ss_hot and ff_cold, so ff_cold misses, and vref_kick
+(at most 1 mV) gives 1.76, 1.41, 1.51 and 2.16 mV, which miss. The startup overshoot is 83 mV at ss_hot and 219 mV at ff_cold
+(startup bench, an earlier `signoff sim` run of this design). The planted power-array fault (half the
+switch fingers in every slice) was caught by array_current at 5.22 mA.
 
-A clean-clone run of `.ci/run` (`signoff run` whole, ending SIGNOFF OPEN, about 37 minutes on 8 cores)
-gave the same figures. Every row not met or not built stands in `signoff/pending` with its reason. The corners are not closed
-yet: recovery at ss_hot and the stretch ripple at ff_cold miss, and the untrimmed sigma is about 5 mV
-against the 4 mV planned in the architecture, which the trim range still covers.
+The drawn blocks pass their own configurations: offset_trim (816.86 um2, trim_idle_balance) and
+power_array (1920.1 um2, array_current on the extracted layout), each with zero DRC errors and an LVS
+match. Every row not met or not built stands in `signoff/pending` with its reason. The corners are not
+closed: lco_mode misses at every corner, supply_noise at ss_hot, dec_margin at ff_cold and vref_kick
+everywhere.
 
-The ballasted unit carries 0.413 mA at ss_hot with the rppd taking 0.766 of its drop, and 1.155 mA at
-ff_cold, a ratio of 2.79 (array bench). The delay from the CLK pin to the first unit gate is 1.78 ns at
-tt (startup bench), 2.40 ns at ss_cold, 2.61 ns at ss_hot and 1.30 ns at ff_cold.
+The loop runs pick the trim code found on the nominal schematic before the trim array was drawn (-1 at
+tt, ss_cold and ff_cold, 0 at ss_hot).
 
-### CPU time at tt
+### CPU time
 
-Each figure is the user time of one `signoff sim` run of the bench at tt on one thread.
+The clean-clone run of `.ci/run` took 304 CPU minutes (18,119 s user and 101 s system) and 41.6 minutes on
+8 cores, against the 180 CPU minutes that CI may take. A two-core machine would need about 152 minutes,
+over CI's 120. Cutting the cost of a period is the first open item (pending list, cpu_budget).
 
-| Bench | CPU | What drives it |
+| Bench, one corner | CPU | Run |
 |---|---|---|
-| startup (350 periods) | 9.3 min | comparator, clock buffer and array on PSP at every clock edge, and the d_cosim controller's 22 kit cells |
-| load (300 periods) | 12.4 min | as startup; the 6 mA part switches more units |
-| droop (250 periods) | 7.2 min | as startup |
-| vin_noise (450 periods) | 11.2 min | as startup |
-| iq (30 periods) | 25 min | the synthesised controller on transistors: 500 cells, 3,930 MOS |
-| enable (35 periods) | 0.9 min | |
-| offset, one mismatch sample | 25 to 43 s | 8 to 10 short ngspice runs of the trim search and staircases |
-| array, comparator, clock_buffer | 2 s, 18 s, 12 s | |
-| logic | 2 s | Icarus |
-
-The whole-circuit runs are over the 5-minute budget of the architecture by up to 2.5 times, and iq by 5
-times. The gate-level whole circuit at ss_cold (`make gatelevel`, 100 periods) was started once and
-stopped after 25 CPU minutes, because at the rate of the iq run it needs about 2.5 CPU hours; it is on the
-pending list.
+| startup (350 periods), tt | 8.4 min | `signoff sim` on one thread |
+| startup, tt, with xtrtol=7 (not adopted, ripple moved from 13.0 to 18.3 mV) | 4.8 min | the same deck run by hand |
+| droop (250 periods) | about 11 min | CI run, read from the process table |
+| vin_noise (450 periods) | about 20 min | CI run, read from the process table |
+| load (300 periods) | not measured on its own | |
+| comparator, ss_cold | 3.9 min | `signoff sim` |
+| iq, offset, array, clock_buffer, enable, logic | not measured on their own this time | |
 
 ## Controller
 
 The on-set is one contiguous arc of the ring. Units are added at the head and removed at the tail only,
 so the arc walks one way. The arc length is n + 2p, where p is the latest decision and n the main-array
 code (0 to 16). n steps toward the decision after K = 3 equal decisions, and on every edge once a run
-reaches 2K. Once a ring turn, head and tail advance by one extra unit on the same edge, so that a steady odd
-n does not leave the tail on positions of one parity.
+reaches 2K. A reversal after a run of 2K that moved n restarts the run count at K, so n steps back on that
+same edge instead of overshooting. Once a ring turn, head and tail advance by one extra unit on the same
+edge, so that a steady odd n does not leave the tail on positions of one parity.
 
 DEC reaches one flip-flop, p, on the rising edge of CKD, so a decision that resolves late cannot split the
-ring state. The rest of the state (arc, n, run count) runs on a copy of CKD delayed by a kit delay cell
-and samples p in the same period. p gates the dither pair into ON directly.
+ring state. Its Q drives the dither gates and its Q_N the state select. The rest of the state runs on a
+copy of CKD delayed by a kit delay cell, through four clock-gate cells of at most eight flip-flops each,
+and samples p in the same period through one kit multiplexer a bit. Each ON is a kit nand2_2 of the kept
+pairs (a22oi_1) and the dither term (o21ai_1).
 
-| Path, synthesised netlist, OpenSTA | slow_1p08V_125C | fast_1p32V_m40C | Budget |
+| Path, synthesised netlist, OpenSTA with the 5% derate and 32 fF on each ON | slow_1p08V_125C | fast_1p32V_m40C | Budget |
 |---|---|---|---|
-| CKD to ON through p (dither pair) | 0.785 ns | 0.351 ns | 0.8 ns at slow |
-| CKD to ON through the state registers (main code) | 1.975 ns | 0.873 ns | 2.0 ns at slow |
-| delay between CKD and the state clock | 1.026 ns | 0.463 ns | |
-| worst setup and hold slack | 0.015 ns, 0.313 ns | 0.035 ns, 0.133 ns | not negative |
+| CKD to ON through p (dither pair) | 0.959 ns | 0.426 ns | 0.8 ns at slow |
+| CKD to ON through the state registers (main code) | 2.158 ns | 0.950 ns | 2.0 ns at slow |
+| select path into the state registers, slack | -0.060 ns | -0.015 ns | not negative |
+| hold slack | 0.300 ns | 0.128 ns | not negative |
 
-The netlist has 33 flip-flops and 500 cells. EN low clears the ring asynchronously, and its release is
-synchronised by two flip-flops; TEST keeps sampling DEC with EN low. The ring's clock is gated by kit
-clock-gate cells while the arc is parked.
+The budgets and the select path are not met yet; the three attempts are in doc/failures and the misses
+stand on the pending list. The loop benches run this netlist in Icarus through d_cosim with the SDF delays
+of the Liberty corner nearest the supply (slow at 1.10 V, fast at 1.32 V, typical at 1.20 V). The view
+gives the inputs of every unit's last gate, and that gate is on transistors into the real ON wire and
+driver. d_cosim adds 50 ps to every output, which makes the loop slightly slower than the SDF alone.
+EN low clears the ring asynchronously, and its release is synchronised by two flip-flops; TEST keeps
+sampling DEC with EN low.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -147,6 +155,7 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: comparator, offset_trim, power_array, clock_buffer |
+| layout/ | Magic Tcl scripts of the drawn blocks (offset_trim, power_array) |
 | spice/ | dldo_core above the leaves, the d_cosim view of the controller |
 | rtl/ | ring controller SystemVerilog |
 | tb/ | controller benches and reference model for Icarus |
@@ -154,5 +163,5 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | flow/ | controller synthesis, timing repair, STA and the netlist converter |
 | suturerail/ | measurements of the loop benches, the production trim procedure, plots |
 | signoff/ | configuration, the locked limits copy, pending list |
-| tests/ | pytest, with tests/cases and tests/fixtures |
+| tests/ | pytest, with tests/cases, tests/fixtures and tests/faults |
 | doc/ | design review table, design failures, plots |
