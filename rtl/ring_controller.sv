@@ -52,8 +52,8 @@ module ring_controller #(
 
   // DECISION REGISTER
   // DEC reaches this flip-flop and no other ring register, so a decision
-  // that changes at the edge cannot split the ring state. Its output feeds
-  // two buffers alone, one for the dither gates and one for the state.
+  // that changes at the edge cannot split the ring state. Q feeds the dither
+  // gates' buffer and the clock-gate enables, Q_N the state select buffer.
   logic decision;
   logic decision_n;
   logic decision_state_n;
