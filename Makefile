@@ -7,9 +7,9 @@ PYTHON_EXE ?= python3
 
 CELLS := comparator offset_trim power_array clock_buffer
 
-.PHONY: all netlists controller layout logic test startup gatelevel clean
+.PHONY: all netlists controller layout merged logic test startup gatelevel clean
 
-all: netlists controller layout
+all: netlists controller layout merged
 
 # LEAF NETLISTS
 netlists: $(CELLS:%=build/xschem/%.spice)
@@ -34,6 +34,17 @@ build/layout/%.gds: layout/%.tcl
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
+# MERGED NETLISTS
+# The loop benches simulate the drawn blocks from their extracted netlists with
+# the parallel fingers of each device merged into one instance, which halves
+# the cost of a period and leaves every capacitance in place.
+merged: $(LAYOUTS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds flow/merge_fingers.py signoff/%.toml
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	python3 flow/merge_fingers.py build/extracted/$*.spice $@
+
 doc/%_layout.png: build/layout/%.gds flow/layout_png.py
 	$(PYTHON_EXE) flow/layout_png.py $< $@
 
@@ -44,7 +55,7 @@ STDCELL_TYP := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 LOGIC_BENCH := tb/ring_controller_tb.sv tb/ring_reference.sv
 CELL_MODELS := $(addprefix tb/,sg13g2_slgcp_1.v sg13g2_dlygate4sd3_1.v sg13g2_buf_1.v \
-  sg13g2_buf_8.v sg13g2_buf_16.v sg13g2_dfrbp_2.v sg13g2_dfrbpq_2.v sg13g2_a22oi_1.v sg13g2_mux2_1.v sg13g2_o21ai_1.v sg13g2_nand2_2.v)
+  sg13g2_buf_8.v sg13g2_buf_16.v sg13g2_dfrbp_1.v sg13g2_dfrbp_2.v sg13g2_dfrbpq_2.v sg13g2_mux2_1.v sg13g2_o21ai_1.v sg13g2_nand2_2.v)
 
 .PHONY: logic_gates
 .SECONDARY:

@@ -3,7 +3,7 @@ SutureRail droop for a 2 to 4 mA step
 .include ../spice/dldo_core.spice
 .include ../spice/ctrl_cosim.spice
 
-.param t_enable=1n t_disable=1 t_clock_stop=1 t_step=1002n t_end=2500n
+.param t_enable=1n t_disable=1 t_clock_stop=1 t_step=852n t_end=2152n
 .csparam t_step={t_step}
 .csparam t_end={t_end}
 

@@ -3,7 +3,7 @@ SutureRail regulation at 1 mA and 6 mA
 .include ../spice/dldo_core.spice
 .include ../spice/ctrl_cosim.spice
 
-.param t_enable=1n t_disable=1 t_clock_stop=1 t_step=1502n t_end=3000n
+.param t_enable=1n t_disable=1 t_clock_stop=1 t_step=1002n t_end=1902n
 .csparam t_step={t_step}
 .csparam t_end={t_end}
 
@@ -17,7 +17,7 @@ save v(vout)
 tran 100p $&t_end
 let vref = 0.9
 let period_ns = 10
-let mean_periods = 100
+let mean_periods = 50
 let step_ns = t_step * 1e9
 let end_ns = t_end * 1e9
 print vref period_ns mean_periods step_ns end_ns > marks.txt

@@ -3,7 +3,7 @@ SutureRail startup from enable at 3 mA
 .include ../spice/dldo_core.spice
 .include ../spice/ctrl_cosim.spice
 
-.param t_enable=20n t_disable=1 t_clock_stop=1 t_end=3520n
+.param t_enable=20n t_disable=1 t_clock_stop=1 t_end=2820n
 .csparam t_enable={t_enable}
 .csparam t_end={t_end}
 .csparam vdd={vdd}

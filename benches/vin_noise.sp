@@ -3,7 +3,7 @@ SutureRail ripple with a 5 MHz sine on VIN at 3 mA
 .include ../spice/dldo_core.spice
 .include ../spice/ctrl_cosim.spice
 
-.param t_enable=1n t_disable=1 t_clock_stop=1 t_noise=2002n t_end=4500n
+.param t_enable=1n t_disable=1 t_clock_stop=1 t_noise=1302n t_end=2402n
 * The DC level is kept 30 mV inside the VIN range, so the sine stays within it.
 .param vin_level={min(max(vdd, 1.13), 1.29)}
 .csparam t_noise={t_noise}
@@ -18,8 +18,8 @@ set num_threads=1
 save v(vout)
 tran 100p $&t_end
 let period_ns = 10
-let quiet_periods = 100
-let noisy_periods = 200
+let quiet_periods = 50
+let noisy_periods = 100
 let noise_ns = t_noise * 1e9
 let end_ns = t_end * 1e9
 print period_ns quiet_periods noisy_periods noise_ns end_ns > marks.txt

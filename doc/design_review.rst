@@ -141,7 +141,8 @@ run is named, its result is in the README's results table.
      - The co-simulation view is the synthesised netlist with the SDF delays of the Liberty corner nearest
        the supply (slow at 1.10 V, fast at 1.32 V, typical at tt). It gives the inputs of each unit's last
        gate, and the last gate (sg13g2_nand2_2) is on transistors into the real ON wire and driver. d_cosim
-       adds 50 ps to every output, recorded with the design failures.
+       adds 200 ps to every output, because shorter delays lost output edges at the benches' 100 ps
+       maximum step (design failures, lost edges in the co-simulation view).
      - The loop benches at the four corners; ``make gatelevel`` (the whole circuit with the gate-level
        controller on transistors at ss_hot), recorded in the README.
    * - A2, A9
@@ -156,17 +157,21 @@ run is named, its result is in the README's results table.
    * - A3
      - The controller could not close timing in the stock flow with the 5 % derate.
      - high
-     - Kit output gates (a22oi_1 for the kept pairs, nand2_2 with the dither term), four clock-gate cells
-       of at most eight flip-flops, the decision register split between the dither and state trees, a
-       32 fF ON load and the derate in the SDC.
+     - Kit output gates (a kept flip-flop for each unit, nand2_2 with the dither term), six clock-gate
+       cells of at most eight flip-flops, the decision register split between the dither and state trees,
+       a 32 fF ON load and the derate in the SDC. The kept flip-flops also remove the 10 to 200 ps pulses
+       that the decoded kept term put on units that leave or stay.
      - OpenSTA of the synthesised netlist at the slow and fast Liberty corners (make controller). The
        dither and main-code budgets and the select path still miss; three attempts are recorded with the
        design failures and the misses stand on the pending list.
    * - A4
      - CI would pass 120 minutes on a two-core machine once the model and the extracted blocks come in.
      - high
-     - KLU for the gate-level runs; XSPICE step control was measured on the startup bench at tt and not
-       adopted, because it moved the ripple from 13.0 to 18.3 mV.
+     - KLU for the gate-level runs; the drawn blocks simulated with their parallel fingers merged (189
+       transistors in place of 376, 44.9 s in place of 85.7 s for the first 300 ns of the startup bench at
+       tt); shorter windows with the 200 periods of the ripple row kept. XSPICE step control was not
+       adopted: it moved the ripple from 13.0 to 18.3 mV in one run and stopped another with a time step
+       too small.
      - CPU time of every bench, the total and a two-core projection in the README.
    * - A5
      - Neither circuit fault was sure to be caught as planned.

@@ -12,7 +12,7 @@ module ring_controller #(
   localparam int UNITS = 18;
   localparam int RUN_MAX = 2 * K;
   localparam int RUN_BITS = $clog2(RUN_MAX + 1);
-  localparam int STATE_BITS = UNITS + 5 + RUN_BITS + 2;
+  localparam int STATE_BITS = 2 * UNITS + 5 + RUN_BITS;
 
   // STATE CLOCK
   // The ring state samples the registered decision on a delayed copy of CKD,
@@ -80,17 +80,14 @@ module ring_controller #(
   logic [4:0] code;  // n, 0 to 16
   logic applied;  // decision taken into the state
   logic [RUN_BITS-1:0] run;
-  logic tail_slot;  // slot at the tail, or full ring
-  logic head_slot;  // slot at the head, or full ring
 
-  logic [3:0] ring_clock;  // eight flip-flops or fewer on each
+  logic [5:0] ring_clock;  // eight flip-flops or fewer on each
   logic full;
 
+  logic [UNITS-1:0] next_kept;
   logic [UNITS-1:0] next_arc;
   logic [4:0] next_code;
   logic [RUN_BITS-1:0] next_run;
-  logic next_tail_slot;
-  logic next_head_slot;
 
   for (genvar i = 0; i < UNITS; i++) begin : g_arc
     always_ff @(posedge ring_clock[i/8] or negedge ring_reset_n)
@@ -123,30 +120,9 @@ module ring_controller #(
       .RESET_B(ring_reset_n)
   );
 
-  // SLOT FLAGS
-  // Each flag drives one input of every unit's output gate, so each is a
-  // strong kit flip-flop with no gate behind it. The head flag resets high,
-  // so it is stored inverted and read from Q_N.
-  logic head_clear;
-
-  sg13g2_dfrbpq_2 tail_slot_register (
-      .Q(tail_slot),
-      .CLK(ring_clock[3]),
-      .D(next_tail_slot),
-      .RESET_B(ring_reset_n)
-  );
-
-  sg13g2_dfrbp_2 head_slot_register (
-      .Q(head_clear),
-      .Q_N(head_slot),
-      .CLK(ring_clock[3]),
-      .D(~next_head_slot),
-      .RESET_B(ring_reset_n)
-  );
-
   // ARC COPY FOR THE NEXT STATE
   // The next-state logic reads the arc through one buffer a bit, so each arc
-  // flip-flop drives its seven output gates and that buffer alone.
+  // flip-flop drives its dither gate and that buffer alone.
   logic [UNITS-1:0] arc_copy;
 
   sg13g2_buf_1 arc_buffer[UNITS-1:0] (
@@ -154,9 +130,26 @@ module ring_controller #(
       .A(arc)
   );
 
+  // KEPT REGISTERS
+  // Each unit's kept term is stored in its own flip-flop, so it changes once
+  // at the state clock. Decoded from the arc and slot flags at the output, it
+  // gave 10 to 80 ps pulses on units that leave or stay, which cost charge on
+  // the unit gates and lose edges in the co-simulation view. The flip-flops
+  // reset to Q low, so a unit is off until the ring runs.
+  logic [UNITS-1:0] kept;
+  logic [UNITS-1:0] kept_n;
+
+  sg13g2_dfrbp_1 kept_register[UNITS-1:0] (
+      .Q(kept),
+      .Q_N(kept_n),
+      .CLK({ring_clock[3], ring_clock[3], {8{ring_clock[5]}}, {8{ring_clock[4]}}}),
+      .D(next_kept),
+      .RESET_B(ring_reset_n)
+  );
+
   // PARKED CLOCK GATE
   // Parked with a low decision, the state is a fixed point apart from the run
-  // count, which the next high decision restarts anyway. Four gate cells of
+  // count, which the next high decision restarts anyway. Six gate cells of
   // at most eight flip-flops each give every state register nearly the same
   // clock. The decision goes straight to the scan enable, the second input of
   // each gate cell's OR, because the cells latch it one delay after CKD.
@@ -164,7 +157,7 @@ module ring_controller #(
 
   assign ring_busy = applied | (code != '0);
 
-  sg13g2_slgcp_1 ring_gate[3:0] (
+  sg13g2_slgcp_1 ring_gate[5:0] (
       .GCLK(ring_clock),
       .CLK (state_clock),
       .GATE(ring_busy),
@@ -280,8 +273,24 @@ module ring_controller #(
         default: option_arc = shifted;
       endcase
 
-    assign candidate[d] = {option_arc, option_code, option_run, HIGH | option_code[4],
-                           ~HIGH | option_code[4]};
+    // KEPT TERMS
+    // A unit is kept when it lies in the arc away from the slot pair, that
+    // is with two arc units behind it (slot at the tail) or ahead of it (slot
+    // at the head).
+    logic option_tail_slot;
+    logic option_head_slot;
+    logic [UNITS-1:0] option_kept;
+
+    assign option_tail_slot = HIGH | option_code[4];
+    assign option_head_slot = ~HIGH | option_code[4];
+
+    for (genvar i = 0; i < UNITS; i++) begin : g_kept
+      assign option_kept[i] = option_arc[i] &
+          ((option_tail_slot & option_arc[(i+UNITS-1)%UNITS] & option_arc[(i+UNITS-2)%UNITS]) |
+           (option_head_slot & option_arc[(i+1)%UNITS] & option_arc[(i+2)%UNITS]));
+    end
+
+    assign candidate[d] = {option_kept, option_arc, option_code, option_run};
   end
 
   // One kit multiplexer a state bit, so the registered decision passes one
@@ -295,10 +304,10 @@ module ring_controller #(
       .S (decision_state_n)
   );
 
-  assign {next_arc, next_code, next_run, next_tail_slot, next_head_slot} = next_state;
+  assign {next_kept, next_arc, next_code, next_run} = next_state;
 
   // UNIT OUTPUTS
-  // Each output is a NAND of the kept pairs and the dither term, so the
+  // Each output is a NAND of the kept register and the dither term, so the
   // registered decision passes one buffer and two gates to ON. The last two
   // gates are placed here, because the co-simulation view takes their inputs
   // and draws them on transistors.
@@ -309,23 +318,7 @@ module ring_controller #(
       .A(decision)
   );
 
-  logic [UNITS-1:0] tail_run;
-  logic [UNITS-1:0] head_run;
-  logic [UNITS-1:0] kept_n;
   logic [UNITS-1:0] dither_n;
-
-  for (genvar i = 0; i < UNITS; i++) begin : g_run
-    assign tail_run[i] = arc[i] & arc[(i+UNITS-1)%UNITS] & arc[(i+UNITS-2)%UNITS];
-    assign head_run[i] = arc[i] & arc[(i+1)%UNITS] & arc[(i+2)%UNITS];
-  end
-
-  sg13g2_a22oi_1 kept_gate[UNITS-1:0] (
-      .Y (kept_n),
-      .A1(tail_run),
-      .A2({UNITS{tail_slot}}),
-      .B1(head_run),
-      .B2({UNITS{head_slot}})
-  );
 
   sg13g2_o21ai_1 dither_gate[UNITS-1:0] (
       .Y (dither_n),

@@ -13,18 +13,20 @@ Ainputs [ckd_n en_n dec_n] [ckd_d en_d dec_d] input_bridge
 * The synthesised netlist with the delays of the Liberty corner nearest the
 * supply: slow at 1.10 V, fast at 1.32 V, typical between. Each unit's last
 * gate is drawn below on transistors, so the view gives its two inputs. d_cosim
-* adds its own 50 ps to every output. With less, it cuts the analog step at
-* each output after Icarus has run ahead, and the shim reports time reversals.
+* adds its own 200 ps to every output. The delay must exceed the 100 ps
+* maximum step of the loop benches: with a shorter one, d_cosim cuts the
+* analog step at an output after Icarus has run ahead, and some of those
+* outputs never reach the XSPICE node.
 Acore [ckd_d en_d dec_d] [kept17_d kept16_d kept15_d kept14_d kept13_d kept12_d kept11_d kept10_d kept9_d kept8_d kept7_d kept6_d
 + kept5_d kept4_d kept3_d kept2_d kept1_d kept0_d dither17_d dither16_d dither15_d dither14_d dither13_d dither12_d
 + dither11_d dither10_d dither9_d dither8_d dither7_d dither6_d dither5_d dither4_d dither3_d dither2_d dither1_d dither0_d
 + test_d] controller
 .if (vdd < 1.15)
-.model controller d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/dldo_ctrl_cosim_slow.vvp"] delay=50p)
+.model controller d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/dldo_ctrl_cosim_slow.vvp"] delay=200p)
 .elseif (vdd > 1.26)
-.model controller d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/dldo_ctrl_cosim_fast.vvp"] delay=50p)
+.model controller d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/dldo_ctrl_cosim_fast.vvp"] delay=200p)
 .else
-.model controller d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/dldo_ctrl_cosim_typ.vvp"] delay=50p)
+.model controller d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/dldo_ctrl_cosim_typ.vvp"] delay=200p)
 .endif
 
 * OUTPUT STAGES

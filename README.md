@@ -101,22 +101,25 @@ edge, so that a steady odd n does not leave the tail on positions of one parity.
 
 DEC reaches one flip-flop, p, on the rising edge of CKD, so a decision that resolves late cannot split the
 ring state. Its Q drives the dither gates and its Q_N the state select. The rest of the state runs on a
-copy of CKD delayed by a kit delay cell, through four clock-gate cells of at most eight flip-flops each,
-and samples p in the same period through one kit multiplexer a bit. Each ON is a kit nand2_2 of the kept
-pairs (a22oi_1) and the dither term (o21ai_1).
+copy of CKD delayed by a kit delay cell, through six clock-gate cells of at most eight flip-flops each,
+and samples p in the same period through one kit multiplexer a bit. Each unit's kept term is a flip-flop
+of its own, loaded from the next state, so it changes once at the state clock. Each ON is a kit nand2_2 of
+the kept flip-flop and the dither term (o21ai_1).
 
 | Path, synthesised netlist, OpenSTA with the 5% derate and 32 fF on each ON | slow_1p08V_125C | fast_1p32V_m40C | Budget |
 |---|---|---|---|
-| CKD to ON through p (dither pair) | 0.959 ns | 0.426 ns | 0.8 ns at slow |
-| CKD to ON through the state registers (main code) | 2.158 ns | 0.950 ns | 2.0 ns at slow |
-| select path into the state registers, slack | -0.060 ns | -0.015 ns | not negative |
-| hold slack | 0.300 ns | 0.128 ns | not negative |
+| CKD to ON through p (dither pair) | 0.922 ns | 0.410 ns | 0.8 ns at slow |
+| CKD to ON through the state registers (main code) | 2.088 ns | 0.924 ns | 2.0 ns at slow |
+| select path into the state registers, slack | -0.109 ns | -0.037 ns | not negative |
+| hold slack | 0.300 ns | 0.132 ns | not negative |
 
 The budgets and the select path are not met yet; the three attempts are in doc/failures and the misses
 stand on the pending list. The loop benches run this netlist in Icarus through d_cosim with the SDF delays
 of the Liberty corner nearest the supply (slow at 1.10 V, fast at 1.32 V, typical at 1.20 V). The view
 gives the inputs of every unit's last gate, and that gate is on transistors into the real ON wire and
-driver. d_cosim adds 50 ps to every output, which makes the loop slightly slower than the SDF alone.
+driver. d_cosim adds 200 ps to every output, which makes the loop slower than the SDF alone by that much;
+shorter delays lost output edges at the benches' 100 ps maximum step (design failures, lost edges in the
+co-simulation view).
 EN low clears the ring asynchronously, and its release is synchronised by two flip-flops; TEST keeps
 sampling DEC with EN low.
 

@@ -7,3 +7,5 @@ The budgets are the dither pair at most 0.8 ns and the main code at most 2.0 ns 
 - Third attempt: the decision register as a dfrbp_2, with Q to the dither buffers and Q_N to one state-select buffer, one kit multiplexer for each state bit, and own strong flip-flops for the slot flags and for the full flag of the dither gates. At the slow corner the dither pair takes 0.959 ns, the main code 2.158 ns, and the select path -0.060 ns. At the fast corner these are 0.426 ns, 0.950 ns and -0.015 ns.
 
 No single change closes all three. The decision register alone takes 0.37 to 0.45 ns from CKD at the slow corner, and the nand2_2 into 32 fF takes another 0.24 ns. The select path needs about 1.0 ns of state-clock lag, while the main code leaves about 1.05 ns for it after the output gates. The derate widens that gap by another 0.1 ns. The third netlist is kept because it has the eight flip-flops a gate cell and the kit output gates that the co-simulation view draws on transistors. The misses stay on the pending list with these figures.
+
+A fourth change, made for the lost edges in the co-simulation view, moved each unit's kept term into a flip-flop of its own on two more gate cells. At the slow Liberty corner the main code now takes 2.088 ns and the dither pair 0.922 ns, and the select path, which now fans out to 18 more multiplexers, is at -0.109 ns (-0.037 ns at the fast corner).
