@@ -261,12 +261,12 @@ class Bench:
             if code in self.decided:
                 return -2.5, 0.25, 12
             return -8.0, 1.0, 17
+        # The step is taken over the widest span of known codes, because two
+        # adjacent codes differ by only two or three staircase steps.
         step = DEFAULT_STEP_MV
         codes = sorted(self.trips)
-        for a, b in zip(codes, codes[1:]):
-            if b - a == 1:
-                step = self.trips[b] - self.trips[a]
-                break
+        if len(codes) > 1:
+            step = (self.trips[codes[-1]] - self.trips[codes[0]]) / (codes[-1] - codes[0])
         known = min(codes, key=lambda known_code: abs(known_code - code))
         centre = self.trips[known] + (code - known) * step
         if abs(code) == FULL_CODE:
@@ -282,7 +282,7 @@ class Bench:
             try:
                 value = staircase_trip(first, step, self._run(code, levels))
             except OutOfWindow as outside:
-                first += outside.side * step * (count // 2)
+                first += outside.side * step * (count - 1)
                 continue
             self.trips[code] = value
             return value
