@@ -30,8 +30,8 @@ C {devices/lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=M5
 l=0.13u
-w=2u
-ng=2
+w=6u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -42,8 +42,8 @@ C {devices/lab_pin.sym} 220 -370 0 0 {name=l7 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l8 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=M6
 l=0.13u
-w=2u
-ng=2
+w=6u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -90,8 +90,9 @@ C {devices/lab_pin.sym} 1020 -370 0 0 {name=l23 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 1020 -400 0 0 {name=l24 sig_type=std_logic lab=VIN}
 T {M7 M8 M9 M10: 1u/0.13u reset OUT and X to VIN inside the 5 ns low phase at ss_cold;
 wider ones only add load on CKC and on the latch nodes} -20 -500 0 0 0.2 0.2 {}
-T {M5 M6: 2u/0.13u; the PMOS pair refers to the input at about 0.1 of its mismatch,
-so minimum length; 4u was no faster at ss_cold and cost 1 uA} 160 -340 0 0 0.2 0.2 {}
+T {M5 M6: 6u/0.13u. At 1.1 V the latch sits near both thresholds while it regenerates,
+and the PMOS current sets its speed; 2u left the ss_cold decision at 0.86 ns with the
+drawn wiring, and their own mismatch moved the trip point by 5.9 mV sigma instead of 3.9} 160 -340 0 0 0.2 0.2 {}
 
 T {NMOS LATCH AND INPUT PAIR} 160 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M3
@@ -177,54 +178,32 @@ C {devices/lab_pin.sym} 320 420 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {MK: same W and L as M1. Its channel forms while CKC is low and gives back to INP
 the charge that M1 takes at each evaluation, so VREF steps 0.13 mV between phases
 instead of 1.8 mV and needs no 150 ns to find its average} 360 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 420 0 0 {name=CREF
+C {sg13g2_pr/cap_cmim.sym} 800 420 0 0 {name=CREF1
 model=cap_cmim
 w=100.0e-6
-l=100.0e-6
+l=50.0e-6
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 390 0 0 {name=l49 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 800 450 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {CREF: 100u x 100u, 15 pF (13.5 to 16.5 over the cap corners) holds VREF against
-the residual kick behind the 10 kohm source} 840 400 0 0 0.2 0.2 {}
-
-T {WIRE LOADS} 780 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CW1
-model=cparasitic
-C=2f
+C {sg13g2_pr/cap_cmim.sym} 900 420 0 0 {name=CREF2
+model=cap_cmim
+w=100.0e-6
+l=50.0e-6
+m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l51 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CW2
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l53 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 900 30 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CW3
-model=cparasitic
-C=1f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=l55 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=CW4
-model=cparasitic
-C=1f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l57 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {CW1 CW2: 2 fF, about 20 um of metal from XP and XN to the trim array;
-CW3 CW4: 1 fF, OUTP and OUTN to the output inverters} 780 50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 390 0 0 {name=l51 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 900 450 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {CREF1 CREF2: two 100u x 50u halves, 15 pF together (13.5 to 16.5 over the cap corners),
+hold VREF against the residual kick behind the 10 kohm source. One 100u x 100u plate
+breaks the kit's 5625 um2 limit for a single MIM device (MIM.g)} 940 400 0 0 0.2 0.2 {}
 
 T {OUTPUT INVERTERS} 1280 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=M11
 l=0.13u
-w=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -236,7 +215,7 @@ C {devices/lab_pin.sym} 1320 -370 0 0 {name=l61 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 1320 -400 0 0 {name=l62 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -250 0 0 {name=M12
 l=0.13u
-w=0.3u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -248,7 +227,7 @@ C {devices/lab_pin.sym} 1320 -220 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 -250 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=M13
 l=0.13u
-w=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -260,7 +239,7 @@ C {devices/lab_pin.sym} 1520 -370 0 0 {name=l69 sig_type=std_logic lab=RN}
 C {devices/lab_pin.sym} 1520 -400 0 0 {name=l70 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -250 0 0 {name=M14
 l=0.13u
-w=0.3u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -270,13 +249,15 @@ C {devices/lab_pin.sym} 1520 -280 0 0 {name=l71 sig_type=std_logic lab=RN}
 C {devices/lab_pin.sym} 1480 -250 0 0 {name=l72 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1520 -220 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 -250 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {M11 to M14: 0.5u/0.3u inverters keep the SR state off OUTP and OUTN. A NAND latch
-on OUT loaded them by state and left 0.8 mV of decision memory} 1280 -180 0 0 0.2 0.2 {}
+T {M11 to M14: 2u/0.8u inverters keep the SR state off OUTP and OUTN. A NAND latch
+on OUT loaded them by state and left 0.8 mV of decision memory. The high threshold fires
+SP or RN early in the fall of OUT yet stays above the common-mode dip of OUTP and OUTN,
+so the NOR latch never sees both set} 1280 -180 0 0 0.2 0.2 {}
 
 T {NOR SR LATCH} 1680 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -420 0 0 {name=M16
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -288,7 +269,7 @@ C {devices/lab_pin.sym} 1720 -390 0 0 {name=l77 sig_type=std_logic lab=NA}
 C {devices/lab_pin.sym} 1720 -420 0 0 {name=l78 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=M15
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -300,7 +281,7 @@ C {devices/lab_pin.sym} 1720 -270 0 0 {name=l81 sig_type=std_logic lab=DEC}
 C {devices/lab_pin.sym} 1720 -300 0 0 {name=l82 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -150 0 0 {name=M17
 l=0.13u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -312,7 +293,7 @@ C {devices/lab_pin.sym} 1720 -120 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 -150 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -150 0 0 {name=M18
 l=0.13u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -324,7 +305,7 @@ C {devices/lab_pin.sym} 1920 -120 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 -150 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -420 0 0 {name=M20
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -336,7 +317,7 @@ C {devices/lab_pin.sym} 2120 -390 0 0 {name=l93 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 2120 -420 0 0 {name=l94 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=M19
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -348,7 +329,7 @@ C {devices/lab_pin.sym} 2120 -270 0 0 {name=l97 sig_type=std_logic lab=DECB}
 C {devices/lab_pin.sym} 2120 -300 0 0 {name=l98 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -150 0 0 {name=M21
 l=0.13u
-w=0.3u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -360,7 +341,7 @@ C {devices/lab_pin.sym} 2120 -120 0 0 {name=l101 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 -150 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -150 0 0 {name=M22
 l=0.13u
-w=0.3u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -370,5 +351,6 @@ C {devices/lab_pin.sym} 2320 -180 0 0 {name=l103 sig_type=std_logic lab=DECB}
 C {devices/lab_pin.sym} 2280 -150 0 0 {name=l104 sig_type=std_logic lab=DEC}
 C {devices/lab_pin.sym} 2320 -120 0 0 {name=l105 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 -150 0 0 {name=l106 sig_type=std_logic lab=VSS}
-T {M15 to M22: series PMOS 1u against 0.3u NMOS so both NOR edges match; DEC rises
-one gate after DECB falls, which makes the rising decision the slower one} 1680 -80 0 0 0.2 0.2 {}
+T {M15 to M18: DEC rises one gate after DECB falls, which makes the rising decision the
+slower one, so its series PMOS are 4u against 1u NMOS into the two registers and the core wire.
+M19 to M22: 2u series PMOS and 1.5u NMOS, so DECB falls fast without loading SP more} 1680 -80 0 0 0.2 0.2 {}
