@@ -1,0 +1,7 @@
+# Trim search with the drawn comparator
+
+The offset bench at ss_cold (20 samples, extracted comparator and trim array, schematic clock buffer) ended with 4 of 20 samples failed, so its three rows were not measured. In each failed sample the staircase at code 0 was placed from a code far from it and the trip point was not found within the four window shifts. The code 0 window is the trip point of the nearest searched code plus its distance times the step between two adjacent codes. On the drawn blocks that step read anything from 0.25 to 1.5 mV (0.25 mV staircase resolution on steps of about 0.7 mV), so over ten codes the window can be off by more than the 8 mV that the shifts cover.
+
+The drawn comparator also narrows the trim range. The comparator bench at ss_cold gives -9.6 to +12.4 mV for codes -15 and +15 (22.0 mV, 0.73 mV a code), against 26.0 mV with the schematic comparator, because the layout adds about 5 fF of wiring to each latch node. The 16 samples that ran gave an untrimmed offset of +3.4 mV mean and 4.8 mV sigma, a trimmed offset of at most 0.88 mV and a least trim margin of 2.5 mV.
+
+The search needs a code 0 window that does not rest on one adjacent step, for example one taken from the trip points at codes -15 and +15, or more shifts. That is a change to the trim procedure and was not made here.
