@@ -38,9 +38,6 @@ xarray vin_array vss_array vout_array
 xw_ckc CKC VSS cparasitic C=8f
 xw_ckd CKD VSS cparasitic C=25f
 xw_dec DEC VSS cparasitic C=10f
-xw_decb DECB VSS cparasitic C=3f
-xw_xp XP VSS cparasitic C=2f
-xw_xn XN VSS cparasitic C=2f
 xw_sense VOUT VSS cparasitic C=15f
 xw_test TEST VSS cparasitic C=20f
 xw_on17 ON17 VSS cparasitic C=22f
