@@ -16,9 +16,9 @@ vload load_set 0 0
 .control
 set num_threads=1
 save i(vsup) v(units)
-tran 50p 305n
-meas tran supply_avg avg i(vsup) from=105n to=305n
-meas tran units_max max v(units) from=105n to=305n
+tran 50p 155n
+meas tran supply_avg avg i(vsup) from=55n to=155n
+meas tran units_max max v(units) from=55n to=155n
 let iq_ua = -supply_avg * 1e6
 print iq_ua units_max
 .endc

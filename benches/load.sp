@@ -3,7 +3,7 @@ SutureRail regulation at 1 mA and 6 mA
 .include ../spice/dldo_core.spice
 .include ../spice/ctrl_cosim.spice
 
-.param t_enable=1n t_disable=1 t_clock_stop=1 t_step=1002n t_end=1902n
+.param t_enable=1n t_disable=1 t_clock_stop=1 t_step=752n t_end=1652n
 .csparam t_step={t_step}
 .csparam t_end={t_end}
 

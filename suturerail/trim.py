@@ -15,7 +15,7 @@ WARM_PERIODS = 1           # periods before the first read decision
 LEVEL_AT_NS = 5.5          # VOUT moves this long after a CLK rise, in the CKC low phase
 SAMPLE_AT_NS = 7.0         # TEST is read this long after a CLK rise, after CKD and clock to Q
 DECIDE_PERIODS = 1
-RETRIES = 4                # window shifts allowed for one trip point
+RETRIES = 8                # window shifts allowed for one trip point
 
 VREF = 0.9
 
@@ -282,7 +282,7 @@ class Bench:
             try:
                 value = staircase_trip(first, step, self._run(code, levels))
             except OutOfWindow as outside:
-                first += outside.side * step * (count - 1)
+                first += outside.side * step * (count // 2)
                 continue
             self.trips[code] = value
             return value
