@@ -29,66 +29,80 @@ through d_cosim or as a synthesised netlist of sg13g2_stdcell cells on transisto
 ## Results
 
 All figures below come from one clean-clone run of `.ci/run` (`signoff run` whole on each configuration)
-of this design. The trim array and the power array are extracted from their Magic layouts (capacitance
-only, strap resistances estimated in `spice/dldo_core.spice`); the comparator and the clock buffer are
-schematics with estimated wire loads, so no loop row is on fully extracted transistors yet. None comes from
-the loop model, which is not written. The loop benches run the synthesised controller through d_cosim with
-the SDF delays of the corner's Liberty view and its last gates on transistors.
+of this design, commit 2c78d74. The comparator, the trim array and the power array are extracted from
+their Magic layouts (capacitance only, parallel fingers merged, strap resistances estimated in
+`spice/dldo_core.spice`); the clock buffer is a schematic with estimated wire loads, as the architecture
+keeps it undrawn. None comes from the loop model, which is not written. The loop benches run the
+synthesised controller through d_cosim with the SDF delays of the corner's Liberty view and its last gates
+on transistors.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| function, function_typical: mean VOUT error at 3 mA | at most 25 mV | 0.14 | 1.20 | 1.37 | 4.00 | startup |
-| startup: settled within 25 mV | at most 1000 ns | 369 | 388 | 428 | 385 | startup |
-| ripple at 3 mA | at most 45 mV | 18.8 | 11.7 | 11.2 | 34.4 | startup |
-| lco_mode: main-code span | at most 1 | **2** | **3** | **2** | **2** | startup |
-| vout_1ma: mean error | at most 25 mV | 0.20 | 0.38 | 1.43 | 1.81 | load |
-| vout_6ma: mean error | at most 25 mV | 0.63 | 0.80 | 1.32 | 0.91 | load |
-| droop, 2 to 4 mA in 1 ns | at most 110 mV | 45.2 | 35.1 | 50.8 | 37.2 | droop |
-| recovery into the ripple band | at most 200 ns | 143 | 148 | 112 | 40 | droop |
-| supply_noise: ripple rise, 30 mV at 5 MHz | at most 30 mV | 5.4 | 5.8 | **46.8** | -0.2 | vin_noise |
+| function, function_typical: mean VOUT error at 3 mA | at most 25 mV | 0.16 | 1.28 | 1.53 | 4.56 | startup |
+| startup: settled within 25 mV | at most 1000 ns | 445 | 388 | 385 | 326 | startup |
+| ripple at 3 mA | at most 45 mV | 12.7 | 6.0 | 9.1 | 16.6 | startup |
+| lco_mode: main-code span over 200 cycles | at most 1 | 0 | 0 | 1 | 0 | startup |
+| vout_1ma: mean error | at most 25 mV | 1.11 | 0.82 | 2.73 | 1.73 | load |
+| vout_6ma: mean error | at most 25 mV | 2.02 | 1.51 | 1.71 | 1.52 | load |
+| droop, 2 to 4 mA in 1 ns | at most 110 mV | 25.5 | 46.7 | 44.2 | 22.5 | droop |
+| recovery into the ripple band | at most 200 ns | 66.5 | **240.8** | 165.8 | 0 | droop |
+| supply_noise: ripple rise, 30 mV at 5 MHz | at most 30 mV | 7.8 | 5.1 | 1.2 | 3.0 | vin_noise |
 | array_current: 16 units, 1.1 V, -40 C and 125 C | at least 6.0 mA | 7.45, 7.20 | 6.76, 6.50 | 6.76, 6.50 | 8.33, 8.11 | array |
 | bleeder: bleed current less off leakage, -40 C and 125 C | at least 0 uA | 7.9, 11.1 | 6.4, 9.2 | 6.4, 9.2 | 10.6, 12.3 | array |
-| quiescent, no load | at most 200 uA | 59.0 | | | | iq |
+| quiescent, no load | at most 200 uA | 67.1 | | | | iq |
 | offset_trimmed, worst of 20 samples | at most 2 mV | 0.63 | 0.38 | 0.63 | 0.63 | offset |
-| trim_range: least margin, 20 samples | at least 0 mV | 10.5 | 3.5 | 6.5 | 10.5 | offset |
-| ckd_late: CLK to CKD | at most 1.9 ns | 1.06 | 1.58 | 1.72 | 0.67 | clock_buffer |
+| trim_range: least margin, 20 samples | at least 0 mV | 7.5 | 2.5 | 4.5 | 10.5 | offset |
+| offset_untrimmed (stretch, no limit): sigma of 20 samples | | 3.61 | 4.29 | 4.36 | 3.22 | offset |
+| ckd_late: CLK to CKD | at most 1.9 ns | 1.06 | 1.59 | 1.72 | 0.68 | clock_buffer |
+| dec_margin: DEC settled before CKD, 1 mV, codes 0 and +-15 | at least 0.2 ns | 0.46 | 0.64 | 0.78 | 0.28 | comparator |
+| vref_kick | at most 1 mV | **1.77** | **1.42** | **1.52** | **2.15** | comparator |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | logic |
 | enable_clear: units on after EN falls, CLK held | at most 0.5 | 0.0000045 | | | | enable |
-| ripple_stretch | at most 20 mV | 18.8 | 11.7 | 11.2 | **34.4** | startup |
+| ripple_stretch | at most 20 mV | 12.7 | 6.0 | 9.1 | 16.6 | startup |
 | stress_balance, model_agreement, nbti_stretch | | not built | | | | model |
 | flow_setup, flow_hold, flow_routed | | not built | | | | flow |
 
-The comparator bench's rows were rerun at each corner with `signoff sim` after the run above, once the
-staircase was widened and its tolerance tightened: dec_margin (DEC settled before CKD, at least 0.2 ns)
-gives 0.32, 0.39, 0.55 and 0.194 ns at tt, ss_cold, ss_hot and ff_cold, so ff_cold misses, and vref_kick
-(at most 1 mV) gives 1.76, 1.41, 1.51 and 2.16 mV, which miss. The startup overshoot is 83 mV at ss_hot and 219 mV at ff_cold
-(startup bench, an earlier `signoff sim` run of this design). The planted power-array fault (half the
-switch fingers in every slice) was caught by array_current at 5.22 mA.
+The startup overshoot is 121, 74, 67 and 174 mV at tt, ss_cold, ss_hot and ff_cold, and the droop bench's
+overshoot after the load step 6.9, 19.2, 12.1 and 14.5 mV (same run). The planted power-array fault (half
+the switch fingers in every slice) and the planted trim-array layout fault were both caught.
 
-The drawn blocks pass their own configurations: offset_trim (816.86 um2, trim_idle_balance) and
-power_array (1920.1 um2, array_current on the extracted layout), each with zero DRC errors and an LVS
-match. Every row not met or not built stands in `signoff/pending` with its reason. The corners are not
-closed: lco_mode misses at every corner, supply_noise at ss_hot, dec_margin at ff_cold and vref_kick
-everywhere.
+The drawn blocks pass their own configurations in the same run, each with zero DRC errors and an LVS
+match: comparator (12,903 um2, decision_time at most 0.8 ns on the block alone, 0.790 ns at ss_cold in the
+block's own run), offset_trim (816.86 um2, trim_idle_balance) and power_array (1920.1 um2, array_current on
+the extracted layout). Every row not met or not built stands in `signoff/pending` with its reason:
+recovery at ss_cold and vref_kick at every corner miss, and the model and flow rows are not built.
 
-The loop runs pick the trim code found on the nominal schematic before the trim array was drawn (-1 at
-tt, ss_cold and ff_cold, 0 at ss_hot).
+The loop runs pick the trim code found on the nominal schematic before the blocks were drawn (-1 at tt,
+ss_cold and ff_cold, 0 at ss_hot).
+
+The crossings (each block's shortest bench at ff 125 C with 1.32 V and 1.10 V, passives against
+transistors, the no-load case at the hot crossings, the load sweep at ff_cold, a second VIN sine phase)
+have not been run; the unit current at 1.32 V was run once before the comparator was drawn (1.144 mA at
+ff_cold, -40 C, array bench, extracted). They stand on the pending list.
 
 ### CPU time
 
-The clean-clone run of `.ci/run` took 304 CPU minutes (18,119 s user and 101 s system) and 41.6 minutes on
-8 cores, against the 180 CPU minutes that CI may take. A two-core machine would need about 152 minutes,
-over CI's 120. Cutting the cost of a period is the first open item (pending list, cpu_budget).
+The clean-clone run of `.ci/run` took 152.6 CPU minutes (9,089 s user and 67 s system) and 21.4 minutes on
+8 cores, against the 180 CPU minutes that CI may take. A two-core machine would need about 76 minutes,
+inside CI's 120. Each ngspice run is one thread, so the time each run folder took in that run, listed
+below, is its CPU time to within the load of the machine.
 
-| Bench, one corner | CPU | Run |
-|---|---|---|
-| startup (350 periods), tt | 8.4 min | `signoff sim` on one thread |
-| startup, tt, with xtrtol=7 (not adopted, ripple moved from 13.0 to 18.3 mV) | 4.8 min | the same deck run by hand |
-| droop (250 periods) | about 11 min | CI run, read from the process table |
-| vin_noise (450 periods) | about 20 min | CI run, read from the process table |
-| load (300 periods) | not measured on its own | |
-| comparator, ss_cold | 3.9 min | `signoff sim` |
-| iq, offset, array, clock_buffer, enable, logic | not measured on their own this time | |
+| Bench, all its runs in the clean-clone run | Runs | CPU | Longest run |
+|---|---|---|---|
+| startup (282 periods) | 4 corners | 29.5 min | 492 s, ss_cold |
+| vin_noise (240 periods) | 4 corners | 23.8 min | 387 s, ff_cold |
+| droop (215 periods) | 4 corners | 21.1 min | 336 s, ss_cold |
+| load (165 periods) | 4 corners | 17.1 min | 275 s, ss_cold |
+| offset (trim search, 20 samples) | 80 | 37.8 min | 38 s |
+| comparator | 4 corners | 10.8 min | 175 s |
+| iq (gate-level controller, 15 periods) | 1 | 6.4 min | 382 s |
+| enable, clock_buffer, array | 21 | 1.5 min | 46 s |
+| sum of the run folders | | 148 min | |
+| the rest (build, tests, the drawn blocks' own configurations, the faults) | | about 5 min | |
+
+The cost of a period fell by merging the parallel fingers of the drawn blocks into one instance each
+(189 transistors in place of 376), which halved the first 300 ns of the startup bench at tt (44.9 s in
+place of 85.7 s), and by shorter windows that keep the 200 cycles of the ripple row.
 
 ## Controller
 
@@ -145,8 +159,8 @@ writes `doc/startup_tt.png` (VOUT and the number of units on):
 
     make startup
 
-The tests (pytest of the measurements, the trim procedure and the controller netlist converter, and the
-controller's self-checking Icarus bench):
+The tests (pytest of the measurements, the trim procedure, the controller netlist converter and the finger
+merge, and the controller's self-checking Icarus bench):
 
     make test
 
@@ -158,12 +172,12 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: comparator, offset_trim, power_array, clock_buffer |
-| layout/ | Magic Tcl scripts of the drawn blocks (offset_trim, power_array) |
+| layout/ | Magic Tcl scripts of the drawn blocks (comparator, offset_trim, power_array) |
 | spice/ | dldo_core above the leaves, the d_cosim view of the controller |
 | rtl/ | ring controller SystemVerilog |
 | tb/ | controller benches and reference model for Icarus |
 | benches/ | ngspice decks, one a bench, and the shared loop fixture |
-| flow/ | controller synthesis, timing repair, STA and the netlist converter |
+| flow/ | controller synthesis, timing repair, STA, the netlist converter and the finger merge of the drawn blocks |
 | suturerail/ | measurements of the loop benches, the production trim procedure, plots |
 | signoff/ | configuration, the locked limits copy, pending list |
 | tests/ | pytest, with tests/cases, tests/fixtures and tests/faults |
