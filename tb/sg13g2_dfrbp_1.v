@@ -1,18 +1,14 @@
-// Behavioural model of the kit flip-flop with reset for RTL runs.
+// Behavioural model of the kit flip-flop with reset for RTL runs, the same as the stronger one.
 `timescale 1ns / 1ps
 
 module sg13g2_dfrbp_1 (
-    output reg Q,
-    output     Q_N,
-    input      CLK,
-    input      D,
-    input      RESET_B
+    output Q,
+    output Q_N,
+    input  CLK,
+    input  D,
+    input  RESET_B
 );
 
-  always @(posedge CLK or negedge RESET_B)
-    if (!RESET_B) Q <= 1'b0;
-    else Q <= D;
-
-  assign Q_N = ~Q;
+  sg13g2_dfrbp_2 cell (.Q(Q), .Q_N(Q_N), .CLK(CLK), .D(D), .RESET_B(RESET_B));
 
 endmodule
