@@ -9,6 +9,6 @@ module sg13g2_dfrbp_1 (
     input  RESET_B
 );
 
-  sg13g2_dfrbp_2 cell (.Q(Q), .Q_N(Q_N), .CLK(CLK), .D(D), .RESET_B(RESET_B));
+  sg13g2_dfrbp_2 flop (.Q(Q), .Q_N(Q_N), .CLK(CLK), .D(D), .RESET_B(RESET_B));
 
 endmodule
