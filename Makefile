@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 
 CELLS := comparator offset_trim power_array clock_buffer
 
-.PHONY: all netlists controller layout merged logic test startup gatelevel clean
+.PHONY: all netlists controller layout merged logic test startup gatelevel crossings clean
 
 all: netlists controller layout merged
 
@@ -136,6 +136,14 @@ test: all
 # of the slow Liberty view's temperature.
 gatelevel: all
 	signoff sim signoff/dldo.toml gatelevel --corner ss_hot
+
+# Each block's shortest bench and the no-load case at the fast process, 125 C,
+# at both ends of the supply.
+crossings: all
+	signoff sim signoff/dldo.toml array clock_buffer comparator --corner ff_cold --at temp=125 \
+	  --at vdd=1.32,1.1 -j 3 --out build/crossings/ff_hot
+	signoff sim signoff/dldo.toml iq --corner ff_cold --at temp=125 --at vdd=1.32,1.1 -j 2 \
+	  --out build/crossings/ff_hot_noload
 
 clean:
 	rm -rf build

@@ -75,10 +75,28 @@ recovery at ss_cold and vref_kick at every corner miss, and the model and flow r
 The loop runs pick the trim code found on the nominal schematic before the blocks were drawn (-1 at tt,
 ss_cold and ff_cold, 0 at ss_hot).
 
-The crossings (each block's shortest bench at ff 125 C with 1.32 V and 1.10 V, passives against
-transistors, the no-load case at the hot crossings, the load sweep at ff_cold, a second VIN sine phase)
-have not been run; the unit current at 1.32 V was run once before the comparator was drawn (1.144 mA at
-ff_cold, -40 C, array bench, extracted). They stand on the pending list.
+### Crossings
+
+The crossings run outside CI with `make crossings` (`signoff sim` at ff_cold with 125 C, at 1.32 V and
+1.10 V, extracted blocks). Only the block benches and the no-load case have been run so far.
+
+| Figure at ff, 125 C | 1.32 V | 1.10 V | Limit or budget |
+|---|---|---|---|
+| array_current, 16 units | 17.57 mA | 8.11 mA | at least 6.0 mA |
+| unit current | 1.110 mA | 0.505 mA | |
+| bleeder margin over off leakage | 12.3 uA | 12.9 uA | at least 0 uA |
+| ckd_late: CLK to CKD | 0.80 ns | 1.05 ns | at most 1.9 ns |
+| dec_margin | 0.31 ns | 0.44 ns | at least 0.2 ns |
+| vref_kick | **2.26 mV** | **2.17 mV** | at most 1 mV |
+| comparator trip point at code 0 | +2.16 mV | +1.75 mV | |
+| no-load supply current, gate-level controller | **390 uA** | **239 uA** | 200 uA at tt only |
+
+At the hot crossings the no-load case does not park: the bleeder draws VOUT under VREF within the 15
+periods of the iq bench, the loop dithers with up to two units on, and the drivers and the logic at 125 C
+draw 239 to 390 uA. The specification sets the quiescent row at the typical corner only, so this gates
+nothing, but it is listed. The passives against transistors (ss with bcs passives, ff with wcs), the load
+sweep at ff_cold, the second VIN sine phase and the loop benches at the crossings have not been run, and
+stand on the pending list.
 
 ### CPU time
 
