@@ -210,7 +210,9 @@ run is named, its result is in the README's results table.
      - ff_cold sits at the lco_mode limit at 3 mA, and one phase of the VIN sine was tried.
      - medium
      - A load sweep at ff_cold, a second sine phase and the unit current at 1.32 V, outside CI.
-     - Crossings record in the README.
+     - Crossings record in the README (``make crossings``): the block benches and the no-load case at ff,
+       125 C, 1.32 V and 1.10 V are run, with a unit current of 1.110 mA at 1.32 V; the load sweep and
+       the second sine phase are not run yet and stand on the pending list.
    * - A12
      - The product trims once at one temperature, while the rows trim at each corner.
      - medium
