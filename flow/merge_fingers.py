@@ -40,38 +40,35 @@ def merge(lines):
 
 
 def merge_block(lines):
-    groups = OrderedDict()
-    out = []
+    groups = OrderedDict()  # one entry a device, holding its fingers in order
+    out = []  # lines kept as they are, and the key of each device in its place
     for line in lines:
         found = MOS.match(line)
         values = parameters(found.group(7)) if found else {}
         if not found or "m" in {key.lower() for key in values}:
             out.append(line)
             continue
-        name, drain, gate, source, bulk, model, rest = found.groups()
-        ends = tuple(sorted((drain, source)))
-        key = (ends, gate, bulk, model, values.get("w"), values.get("l"), values.get("pre_layout"))
+        name, drain, gate, source, bulk, model, _ = found.groups()
+        key = (tuple(sorted((drain, source))), gate, bulk, model, values.get("w"), values.get("l"),
+               values.get("pre_layout"))
         if key not in groups:
             groups[key] = []
             out.append(key)
-        groups[key].append((name, drain, source, values))
-    merged = []
-    for item in out:
-        if not isinstance(item, tuple):
-            merged.append(item)
-            continue
-        fingers = groups[item]
-        name, drain, source, values = fingers[0]
-        values = OrderedDict(values)
-        for field in AVERAGED:
-            if field in values:
-                total = sum(number(finger[3][field]) for finger in fingers)
-                values[field] = f"{total / len(fingers):.6g}"
-        values["m"] = str(len(fingers))
-        _, gate, bulk, model = item[0], item[1], item[2], item[3]
-        text = " ".join(f"{key}={value}" for key, value in values.items())
-        merged.append(f"{name} {drain} {gate} {source} {bulk} {model} {text}")
-    return merged
+        groups[key].append((name, drain, gate, source, bulk, model, values))
+    return [item if isinstance(item, str) else device_line(groups[item]) for item in out]
+
+
+def device_line(fingers):
+    """The first finger, with m set to the count and the junction areas averaged."""
+    name, drain, gate, source, bulk, model, values = fingers[0]
+    values = OrderedDict(values)
+    for field in AVERAGED:
+        if field in values:
+            total = sum(number(finger[-1][field]) for finger in fingers)
+            values[field] = f"{total / len(fingers):.6g}"
+    values["m"] = str(len(fingers))
+    text = " ".join(f"{key}={value}" for key, value in values.items())
+    return f"{name} {drain} {gate} {source} {bulk} {model} {text}"
 
 
 def main(argv):
