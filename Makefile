@@ -138,12 +138,23 @@ gatelevel: all
 	signoff sim signoff/dldo.toml gatelevel --corner ss_hot
 
 # Each block's shortest bench and the no-load case at the fast process, 125 C,
-# at both ends of the supply.
+# at both ends of the supply; the processes against the other extreme of the
+# passives; the load about the ff_cold limit of the limit-cycle mode; and the
+# VIN sine started a quarter, a half and three quarters of a period later.
+BLOCK_BENCHES := array clock_buffer comparator
 crossings: all
-	signoff sim signoff/dldo.toml array clock_buffer comparator --corner ff_cold --at temp=125 \
+	signoff sim signoff/dldo.toml $(BLOCK_BENCHES) --corner ff_cold --at temp=125 \
 	  --at vdd=1.32,1.1 -j 3 --out build/crossings/ff_hot
 	signoff sim signoff/dldo.toml iq --corner ff_cold --at temp=125 --at vdd=1.32,1.1 -j 2 \
 	  --out build/crossings/ff_hot_noload
+	signoff sim signoff/dldo.toml startup --corner ff_cold --at temp=125 --at vdd=1.32,1.1 -j 2 \
+	  --out build/crossings/ff_hot_loop
+	signoff sim signoff/crossings/passives.toml $(BLOCK_BENCHES) startup --corner ss_cold_bcs,ff_cold_wcs \
+	  -j 6 --out build/crossings/passives
+	signoff sim signoff/dldo.toml startup --corner ff_cold --at iload=2.5m,2.75m,3.25m,3.5m -j 4 \
+	  --out build/crossings/ff_cold_load
+	signoff sim signoff/dldo.toml vin_noise --corner ff_cold --at vin_shift=2.5n,5n,7.5n -j 3 \
+	  --out build/crossings/ff_cold_sine
 
 clean:
 	rm -rf build

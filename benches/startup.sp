@@ -4,12 +4,14 @@ SutureRail startup from enable at 3 mA
 .include ../spice/ctrl_cosim.spice
 
 .param t_enable=20n t_disable=1 t_clock_stop=1 t_end=2820n
+* The load; the crossings sweep it at ff_cold.
+.param iload=3m
 .csparam t_enable={t_enable}
 .csparam t_end={t_end}
 .csparam vdd={vdd}
 
 vsup vsupply 0 {vdd}
-vload load_set 0 3m
+vload load_set 0 {iload}
 .ic v(vout)=0
 
 * FIRST UNIT GATE

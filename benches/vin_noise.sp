@@ -9,7 +9,10 @@ SutureRail ripple with a 5 MHz sine on VIN at 3 mA
 .csparam t_noise={t_noise}
 .csparam t_end={t_end}
 
-vsup vsupply 0 dc {vin_level} sin({vin_level} 30m 5meg {t_noise})
+* The sine is a twentieth of the clock, so it meets the clock edges at one set of
+* phases; the crossings start it a fraction of a period later for another set.
+.param vin_shift=0
+vsup vsupply 0 dc {vin_level} sin({vin_level} 30m 5meg {t_noise + vin_shift})
 vload load_set 0 3m
 .ic v(vout)=0.9
 

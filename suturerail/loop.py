@@ -102,8 +102,33 @@ def vin_noise(trace, marks):
     return {"quiet_mv": quiet, "noisy_mv": noisy, "rise_mv": noisy - quiet}
 
 
-BENCHES = {"startup": startup, "steady": steady, "load": load, "droop": droop, "vin_noise": vin_noise}
-COLUMNS = {"startup": ("vout", "units", "decision"), "steady": ("vout", "units", "decision")}
+UNITS = 18
+
+
+def uniform(trace, step=100e-12):
+    """The trace on an even grid, for figures that weigh every sample alike."""
+    time = np.arange(trace["time"][0], trace["time"][-1] + step / 2, step)
+    return {name: time if name == "time" else np.interp(time, trace["time"], value)
+            for name, value in trace.items()}
+
+
+def gatelevel(trace, marks):
+    """Steady figures, and the pulses under 1 ns on the unit inputs after EN rises;
+    the clocked changes of a unit input are at least a period apart."""
+    figures = steady(uniform(trace), marks)
+    after = trace["time"] >= marks["en_ns"] * 1e-9
+    widths = [measure.short_pulses(trace["time"][after], trace[f"on{unit}"][after],
+                                   marks["half_supply_v"], 1e-9) for unit in range(UNITS)]
+    every = np.concatenate(widths)
+    figures["glitches"] = len(every)
+    figures["glitch_units"] = sum(1 for unit in widths if len(unit))
+    figures["glitch_widest_ps"] = every.max() * 1e12 if len(every) else 0.0
+    return figures
+
+
+BENCHES = {"startup": startup, "steady": steady, "gatelevel": gatelevel, "load": load, "droop": droop, "vin_noise": vin_noise}
+COLUMNS = {"startup": ("vout", "units", "decision"), "steady": ("vout", "units", "decision"),
+           "gatelevel": ("vout", "units", "decision", *(f"on{unit}" for unit in range(UNITS)))}
 
 
 def figures(bench, folder):

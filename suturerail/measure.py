@@ -104,3 +104,32 @@ def recovery_time(time, vout, step, period, tail=100, tolerance=2e-3):
     if not outside.any():
         return 0.0
     return time[np.nonzero(outside)[0][-1]] - step
+
+
+def crossings(time, value, level):
+    """Times where value crosses level, by linear interpolation, in order."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def short_pulses(time, value, level, longest):
+    """Widths of the pulses across level that return within longest: each pair of
+    neighbouring crossings closer than longest is one pulse, taken once."""
+    if longest <= 0:
+        raise MeasureError("the longest pulse must be positive")
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("the trace is short or its time runs back")
+    edges = crossings(time, value, level)
+    widths = []
+    k = 0
+    while k + 1 < len(edges):
+        width = edges[k + 1] - edges[k]
+        if width < longest:
+            widths.append(width)
+            k += 2
+        else:
+            k += 1
+    return np.array(widths)

@@ -204,3 +204,68 @@ def test_overshoot_after_the_run_fails():
     time = grid(20)
     with pytest.raises(measure.MeasureError):
         measure.overshoot(time, ripple(time), 0.9, 300e-9)
+
+
+# SHORT PULSES ON A UNIT INPUT
+
+def pulse_trace(pulses, high=1.1):
+    """A unit input low for 400 ns with a rise at 100 ns, a fall at 300 ns and
+    the given (start, width) pulses."""
+    time = np.arange(0, 400e-9, 1e-12)
+    value = np.where((time >= 100e-9) & (time < 300e-9), high, 0.0)
+    for start, width in pulses:
+        inside = (time >= start) & (time < start + width)
+        value[inside] = high - value[inside]
+    return time, value
+
+
+def test_short_pulses_finds_each_pulse_and_its_width():
+    time, value = pulse_trace([(50e-9, 80e-12), (200e-9, 30e-12)])
+    widths = measure.short_pulses(time, value, 0.55, 1e-9)
+    assert widths == pytest.approx([80e-12, 30e-12], abs=2e-12)
+
+
+def test_short_pulses_keeps_its_order_for_unequal_pulses_both_ways():
+    time, value = pulse_trace([(50e-9, 30e-12), (200e-9, 80e-12)])
+    widths = measure.short_pulses(time, value, 0.55, 1e-9)
+    assert widths == pytest.approx([30e-12, 80e-12], abs=2e-12)
+    assert widths.max() == pytest.approx(80e-12, abs=2e-12)
+
+
+def test_short_pulses_leaves_out_the_clocked_edges():
+    time, value = pulse_trace([])
+    assert len(measure.short_pulses(time, value, 0.55, 1e-9)) == 0
+    # A pulse longer than the bound is a clocked change, not a glitch.
+    time, value = pulse_trace([(50e-9, 2e-9)])
+    assert len(measure.short_pulses(time, value, 0.55, 1e-9)) == 0
+
+
+def test_short_pulses_rejects_a_garbled_trace():
+    time, value = pulse_trace([(50e-9, 80e-12)])
+    with pytest.raises(measure.MeasureError):
+        measure.short_pulses(time[::-1], value, 0.55, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.short_pulses(time, value, 0.55, 0.0)
+
+
+def test_gatelevel_figures_count_the_pulses_after_enable(tmp_path):
+    # An uneven time grid, as a run without interp writes it.
+    time = np.unique(np.concatenate([np.arange(0, 400e-9 + STEP / 2, STEP),
+                                     np.arange(150e-9, 150.2e-9, 1e-12), np.arange(10e-9, 10.2e-9, 1e-12)]))
+    vout = ripple(time, 0.91, 5e-3)
+    units = np.where(((time / PERIOD) % 2) < 1, 7.0, 5.0)
+    decision = np.where(((time / PERIOD) % 2) < 1, 1.0, 0.0)
+    ons = np.zeros((18, len(time)))
+    ons[3, (time >= 150.05e-9) & (time < 150.11e-9)] = 1.1  # a 60 ps pulse
+    ons[5, (time >= 10.05e-9) & (time < 10.09e-9)] = 1.1  # before EN, left out
+    ons[7, time >= 200e-9] = 1.1  # a clocked change
+    marks = {"vref": 0.9, "period_ns": 10, "sample_ns": 14, "steady_periods": 20, "en_ns": 20, "end_ns": 400,
+             "half_supply_v": 0.55}
+    header = "time vout units decision " + " ".join(f"on{unit}" for unit in range(18))
+    write_run(tmp_path, np.column_stack([time, vout, units, decision, ons.T]), header=header, marks=marks)
+    values = loop.figures("gatelevel", tmp_path)
+    assert values["glitches"] == 1
+    assert values["glitch_units"] == 1
+    assert values["glitch_widest_ps"] == pytest.approx(60, abs=2)
+    assert values["error_mv"] == pytest.approx(10, abs=0.3)
+    assert values["ripple_mv"] == pytest.approx(10, abs=0.3)

@@ -77,8 +77,9 @@ ss_cold and ff_cold, 0 at ss_hot).
 
 ### Crossings
 
-The crossings run outside CI with `make crossings` (`signoff sim` at ff_cold with 125 C, at 1.32 V and
-1.10 V, extracted blocks). Only the block benches and the no-load case have been run so far.
+The crossings run outside CI with `make crossings`, once, on the extracted comparator, trim array and
+power array (`signoff sim`, runs in build/crossings). The figures below come from that run, except the
+3 mA column of the load sweep and the zero shift of the sine, which are the clean-clone CI run's.
 
 | Figure at ff, 125 C | 1.32 V | 1.10 V | Limit or budget |
 |---|---|---|---|
@@ -90,13 +91,44 @@ The crossings run outside CI with `make crossings` (`signoff sim` at ff_cold wit
 | vref_kick | **2.26 mV** | **2.17 mV** | at most 1 mV |
 | comparator trip point at code 0 | +2.16 mV | +1.75 mV | |
 | no-load supply current, gate-level controller | **390 uA** | **239 uA** | 200 uA at tt only |
+| ripple at 3 mA (startup bench) | 21.0 mV | 5.5 mV | at most 45 mV (stretch 20 mV) |
+| main-code span over 200 cycles | 0 | 0 | at most 1 |
+| startup overshoot | 163 mV | 73 mV | |
 
 At the hot crossings the no-load case does not park: the bleeder draws VOUT under VREF within the 15
 periods of the iq bench, the loop dithers with up to two units on, and the drivers and the logic at 125 C
 draw 239 to 390 uA. The specification sets the quiescent row at the typical corner only, so this gates
-nothing, but it is listed. The passives against transistors (ss with bcs passives, ff with wcs), the load
-sweep at ff_cold, the second VIN sine phase and the loop benches at the crossings have not been run, and
-stand on the pending list.
+nothing, but it is listed.
+
+The processes against the other extreme of the passives, at -40 C and the corner's own supply:
+
+| Figure | ss, bcs passives, 1.10 V | ff, wcs passives, 1.32 V | Limit or budget |
+|---|---|---|---|
+| array_current at 1.1 V, -40 C and 125 C | 7.68, 7.38 mA | 7.25, 7.05 mA | at least 6.0 mA |
+| unit current at the supply, -40 C | 0.480 mA | 0.991 mA | |
+| bleeder margin, least of -40 C and 125 C | 10.6 uA | 6.2 uA | at least 0 uA |
+| ckd_late | 1.50 ns | 0.71 ns | at most 1.9 ns |
+| dec_margin | 0.56 ns | 0.31 ns | at least 0.2 ns |
+| vref_kick | **1.74 mV** | **1.76 mV** | at most 1 mV |
+| ripple at 3 mA, code span | 7.0 mV, 0 | 18.8 mV, 0 | at most 45 mV, at most 1 |
+| mean error, settling, startup overshoot | 1.6 mV, 326 ns, 62 mV | 1.1 mV, 372 ns, 182 mV | at most 25 mV, 1000 ns |
+
+The load about the ff_cold operating point (startup bench, ff_cold, extracted blocks):
+
+| Load | 2.50 mA | 2.75 mA | 3.00 mA | 3.25 mA | 3.50 mA |
+|---|---|---|---|---|---|
+| ripple | 20.3 mV | 34.3 mV | 16.6 mV | 23.2 mV | 22.7 mV |
+| main-code span | 0 | 1 | 0 | 0 | 0 |
+
+Every load meets the ripple row (45 mV) and lco_mode. At 2.75 mA the code moves by one unit, the largest
+span the row allows, and the ripple is 34.3 mV. The stretch row's 20 mV is missed at four of the five loads.
+The unit current at ff_cold and the corner's own 1.32 V is 1.144 mA at -40 C and 1.110 mA at 125 C
+(array bench, clean-clone CI run), inside the 1.17 mA of the architecture's ripple budget.
+
+The VIN sine at ff_cold, started 2.5, 5 and 7.5 ns after its CI start so that it meets the clock edges at
+other phases, gives a ripple rise of 5.3, 1.8 and 2.8 mV against 3.0 mV at the CI phase (limit 30 mV).
+
+No block stops working at a crossing. vref_kick misses there as it does at every corner.
 
 ### CPU time
 
