@@ -143,14 +143,17 @@ run is named, its result is in the README's results table.
        gate, and the last gate (sg13g2_nand2_2) is on transistors into the real ON wire and driver. d_cosim
        adds 200 ps to every output, because shorter delays lost output edges at the benches' 100 ps
        maximum step (design failures, lost edges in the co-simulation view).
-     - The loop benches at the four corners; ``make gatelevel`` (the whole circuit with the gate-level
-       controller on transistors at ss_hot), recorded in the README.
+     - The loop benches at the four corners. ``make gatelevel`` (the whole circuit with the gate-level
+       controller on transistors at ss_hot) has not completed: KLU stopped on a time step too small and the
+       default solver ran past 120 CPU minutes; it stands on the pending list.
    * - A2, A9
      - After a run of 2K the reversal brought n back only at the K cadence, so the loop overshot after
        the load step (recovery 308 ns at ss_hot) and at start-up (1.11 V at ff_cold).
      - high
      - A reversal after a run of 2K that moved n restarts the run count at K, so n steps back on the same
-       edge. A run held at either end of the code moved nothing and restarts at 1.
+       edge. A run held at either end of the code moved nothing and restarts at 1. Full rate from K + 1 or
+       K + 2 in place of 2K was tried for the recovery at ss_cold and not adopted (design failures,
+       recovery after the load step).
      - The logic bench (a directed take-back sequence and 9,000 random periods against the reference
        model, which has the same rule); recovery and overshoot_mv in the droop bench, overshoot_mv in the
        startup bench, with pytest cases of known answer.
@@ -167,11 +170,15 @@ run is named, its result is in the README's results table.
    * - A4
      - CI would pass 120 minutes on a two-core machine once the model and the extracted blocks come in.
      - high
-     - KLU for the gate-level runs; the drawn blocks simulated with their parallel fingers merged (189
-       transistors in place of 376, 44.9 s in place of 85.7 s for the first 300 ns of the startup bench at
-       tt); shorter windows with the 200 periods of the ripple row kept. XSPICE step control was not
-       adopted: it moved the ripple from 13.0 to 18.3 mV in one run and stopped another with a time step
-       too small.
+     - The drawn blocks simulated with their parallel fingers merged (189 transistors in place of 376,
+       44.9 s in place of 85.7 s for the first 300 ns of the startup bench at tt); shorter windows with the
+       200 periods of the ripple row kept; KLU for the iq bench. XSPICE step control was not adopted: it
+       moved the ripple from 13.0 to 18.3 mV in one run and stopped another with a time step too small.
+       KLU on the startup bench at tt took 408.6 s of user time against 437.5 s with the default solver
+       (ripple 12.731 against 12.736 mV), and it was not adopted for that 7 %, because it stopped the
+       gate-level whole-circuit run on a time step too small, at 786 ns alone and at 466 ns with a
+       1 Tohm shunt on every node. The maximum step stays at 100 ps, under the 200 ps output delay of the
+       co-simulation view.
      - CPU time of every bench, the total and a two-core projection in the README.
    * - A5
      - Neither circuit fault was sure to be caught as planned.
@@ -210,9 +217,9 @@ run is named, its result is in the README's results table.
      - ff_cold sits at the lco_mode limit at 3 mA, and one phase of the VIN sine was tried.
      - medium
      - A load sweep at ff_cold, a second sine phase and the unit current at 1.32 V, outside CI.
-     - Crossings record in the README (``make crossings``): the block benches and the no-load case at ff,
-       125 C, 1.32 V and 1.10 V are run, with a unit current of 1.110 mA at 1.32 V; the load sweep and
-       the second sine phase are not run yet and stand on the pending list.
+     - Crossings record in the README (``make crossings``): the startup bench at 2.50 to 3.50 mA at ff_cold
+       (ripple 16.6 to 34.3 mV, code span at most 1), the VIN sine started 2.5, 5 and 7.5 ns later (ripple
+       rise 1.8 to 5.3 mV), and the unit current at 1.32 V (1.144 mA at -40 C in the CI array bench).
    * - A12
      - The product trims once at one temperature, while the rows trim at each corner.
      - medium

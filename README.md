@@ -218,6 +218,11 @@ merge, and the controller's self-checking Icarus bench):
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test`, runs `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`.
 
+Two longer runs stay outside CI: `make crossings` (about 60 CPU minutes, recorded under Results) and
+`make gatelevel`, the whole circuit with the gate-level controller on transistors at ss_hot. The latter
+ran past 120 CPU minutes with the default solver and stopped on a time step too small with KLU, so it has
+no record yet and stands on the pending list.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -230,6 +235,6 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | benches/ | ngspice decks, one a bench, and the shared loop fixture |
 | flow/ | controller synthesis, timing repair, STA, the netlist converter and the finger merge of the drawn blocks |
 | suturerail/ | measurements of the loop benches, the production trim procedure, plots |
-| signoff/ | configuration, the locked limits copy, pending list |
+| signoff/ | configuration, the locked limits copy, pending list; crossings/ holds the corners that `make crossings` adds |
 | tests/ | pytest, with tests/cases, tests/fixtures and tests/faults |
 | doc/ | design review table, design failures, plots |
