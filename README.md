@@ -29,7 +29,7 @@ through d_cosim or as a synthesised netlist of sg13g2_stdcell cells on transisto
 ## Results
 
 All figures below come from one clean-clone run of `.ci/run` (`signoff run` whole on each configuration)
-of this design, commit 2c78d74; a second clean-clone run at commit 8ad28ef gave the same figures. The comparator, the trim array and the power array are extracted from
+of this design, commit 2c78d74; clean-clone runs at commits 8ad28ef and e27ecf6 gave the same figures. The comparator, the trim array and the power array are extracted from
 their Magic layouts (capacitance only, parallel fingers merged, strap resistances estimated in
 `spice/dldo_core.spice`); the clock buffer is a schematic with estimated wire loads, as the architecture
 keeps it undrawn. None comes from the loop model, which is not written. The loop benches run the
@@ -135,7 +135,9 @@ No block stops working at a crossing. vref_kick misses there as it does at every
 The clean-clone run of `.ci/run` took 152.6 CPU minutes (9,089 s user and 67 s system) and 21.4 minutes on
 8 cores, against the 180 CPU minutes that CI may take. A two-core machine would need about 76 minutes,
 inside CI's 120. The second clean-clone run took 153.1 CPU minutes (9,117 s user and 70 s system) and 23.6
-minutes, with one gate-level run outside CI sharing the machine for its first half. Each ngspice run is one thread, so the time each run folder took in that run, listed
+minutes, with one gate-level run outside CI sharing the machine for its first half. The third, at commit
+e27ecf6, took 151.5 CPU minutes (9,020 s user and 70 s system) and 22.0 minutes, with three gate-level
+trial runs at lower priority beside it. Each ngspice run is one thread, so the time each run folder took in that run, listed
 below, is its CPU time to within the load of the machine.
 
 | Bench, all its runs in the clean-clone run | Runs | CPU | Longest run |
