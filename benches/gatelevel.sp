@@ -21,7 +21,8 @@ tran 100p $&t_end
 let vref = 0.9
 let period_ns = 10
 let sample_ns = 14
-let steady_periods = 60
+* The code settles about 45 periods after EN, since n starts at 0.
+let steady_periods = 50
 let en_ns = t_enable * 1e9
 let end_ns = t_end * 1e9
 let half_supply_v = half_supply
@@ -51,6 +52,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata loop.txt vout units decision on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17
 .endc
-* Without interp, so the short pulses on the unit inputs keep their own time steps, and
-* with the default sparse solver, because KLU stopped at 786 ns on a time step too small.
+* Without interp, so the short pulses on the unit inputs keep their own time steps.
+* KLU with gear integration stopped at 786 ns on a time step too small, and the
+* default solver ran past 120 CPU minutes, so KLU runs with trapezoidal integration.
+.option klu method=trap
 .end

@@ -143,9 +143,9 @@ run is named, its result is in the README's results table.
        gate, and the last gate (sg13g2_nand2_2) is on transistors into the real ON wire and driver. d_cosim
        adds 200 ps to every output, because shorter delays lost output edges at the benches' 100 ps
        maximum step (design failures, lost edges in the co-simulation view).
-     - The loop benches at the four corners. ``make gatelevel`` (the whole circuit with the gate-level
-       controller on transistors at ss_hot) has not completed: KLU stopped on a time step too small and the
-       default solver ran past 120 CPU minutes; it stands on the pending list.
+     - The loop benches at the four corners; ``make gatelevel`` (the whole circuit with the gate-level
+       controller on transistors at ss_hot: ripple 9.6 mV and a code span of 1 over its last 50 periods,
+       against 9.1 mV and 1 with the view), recorded in the README.
    * - A2, A9
      - After a run of 2K the reversal brought n back only at the K cadence, so the loop overshot after
        the load step (recovery 308 ns at ss_hot) and at start-up (1.11 V at ff_cold).
@@ -163,7 +163,8 @@ run is named, its result is in the README's results table.
      - Kit output gates (a kept flip-flop for each unit, nand2_2 with the dither term), six clock-gate
        cells of at most eight flip-flops, the decision register split between the dither and state trees,
        a 32 fF ON load and the derate in the SDC. The kept flip-flops also remove the 10 to 200 ps pulses
-       that the decoded kept term put on units that leave or stay.
+       that the decoded kept term put on units that leave or stay; the gate-level run at ss_hot shows no
+       pulse under 1 ns across half the supply on any unit input.
      - OpenSTA of the synthesised netlist at the slow and fast Liberty corners (make controller). The
        dither and main-code budgets and the select path still miss; three attempts are recorded with the
        design failures and the misses stand on the pending list.
@@ -175,10 +176,10 @@ run is named, its result is in the README's results table.
        200 periods of the ripple row kept; KLU for the iq bench. XSPICE step control was not adopted: it
        moved the ripple from 13.0 to 18.3 mV in one run and stopped another with a time step too small.
        KLU on the startup bench at tt took 408.6 s of user time against 437.5 s with the default solver
-       (ripple 12.731 against 12.736 mV), and it was not adopted for that 7 %, because it stopped the
-       gate-level whole-circuit run on a time step too small, at 786 ns alone and at 466 ns with a
-       1 Tohm shunt on every node. The maximum step stays at 100 ps, under the 200 ps output delay of the
-       co-simulation view.
+       (ripple 12.731 against 12.736 mV), and it was not adopted for that 7 %, because with gear
+       integration it stopped the gate-level whole-circuit run on a time step too small (at 786 ns, and at
+       466 ns with a 1 Tohm shunt on every node). That run uses KLU with trapezoidal integration (36 CPU
+       minutes). The maximum step stays at 100 ps, under the 200 ps output delay of the co-simulation view.
      - CPU time of every bench, the total and a two-core projection in the README.
    * - A5
      - Neither circuit fault was sure to be caught as planned.

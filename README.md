@@ -130,6 +130,26 @@ other phases, gives a ripple rise of 5.3, 1.8 and 2.8 mV against 3.0 mV at the C
 
 No block stops working at a crossing. vref_kick misses there as it does at every corner.
 
+### Gate-level controller on transistors
+
+`make gatelevel` runs the whole circuit at ss_hot and 3 mA with the synthesised controller on sg13g2_stdcell
+transistors in place of the co-simulation view, from VOUT preset at 0.9 V and n at 0, for 100 periods.
+The figures below come from one run of the bench's deck as `signoff sim` wrote it, with KLU and
+trapezoidal integration as the bench now sets them (2,143 s of user time), measured by the bench's own
+post-processing over its last 50 periods. The code settles about 45 periods after EN.
+
+| Figure at ss_hot, 3 mA | Gate-level controller | Co-simulation view (CI run) |
+|---|---|---|
+| ripple | 9.6 mV | 9.1 mV |
+| main-code span | 1 (n between 6 and 7) | 1 |
+| mean VOUT error | 1.76 mV | 1.53 mV |
+| pulses under 1 ns across half the supply, 18 unit inputs | 0 | |
+
+Over the last 60 periods, which still hold the end of the start transient, the same trace gives 16.9 mV
+and a span of 2. Pulses that stay on one side of half the supply are not counted. KLU with gear
+integration stopped on a time step too small at 786 ns (also with a looser vntol) and at 466 ns with a
+1 Tohm shunt on every node, and the default solver had not finished after 120 CPU minutes.
+
 ### CPU time
 
 The clean-clone run of `.ci/run` took 152.6 CPU minutes (9,089 s user and 67 s system) and 21.4 minutes on
@@ -220,10 +240,8 @@ merge, and the controller's self-checking Icarus bench):
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test`, runs `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`.
 
-Two longer runs stay outside CI: `make crossings` (about 60 CPU minutes, recorded under Results) and
-`make gatelevel`, the whole circuit with the gate-level controller on transistors at ss_hot. The latter
-ran past 120 CPU minutes with the default solver and stopped on a time step too small with KLU, so it has
-no record yet and stands on the pending list.
+Two longer runs stay outside CI, with their figures under Results: `make crossings` (about 60 CPU
+minutes) and `make gatelevel` (about 36 CPU minutes on one thread).
 
 ## Layout of the repository
 
