@@ -157,7 +157,10 @@ The clean-clone run of `.ci/run` took 152.6 CPU minutes (9,089 s user and 67 s s
 inside CI's 120. The second clean-clone run took 153.1 CPU minutes (9,117 s user and 70 s system) and 23.6
 minutes, with one gate-level run outside CI sharing the machine for its first half. The third, at commit
 e27ecf6, took 151.5 CPU minutes (9,020 s user and 70 s system) and 22.0 minutes, with three gate-level
-trial runs at lower priority beside it. Each ngspice run is one thread, so the time each run folder took in that run, listed
+trial runs at lower priority beside it. A fourth, at commit e6a859a, gave the same figures and took 193.9
+CPU minutes (11,553 s user and 85 s system) and 28.1 minutes, with a gate-level run at lower priority
+sharing the 8 cores; the same benches took 151.5 CPU minutes alone, so the figures above are taken from
+the run that had the machine to itself. Each ngspice run is one thread, so the time each run folder took in that run, listed
 below, is its CPU time to within the load of the machine.
 
 | Bench, all its runs in the clean-clone run | Runs | CPU | Longest run |
