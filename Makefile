@@ -140,7 +140,7 @@ gatelevel: all
 # Each block's shortest bench and the no-load case at the fast process, 125 C,
 # at both ends of the supply; the processes against the other extreme of the
 # passives; the load about the ff_cold limit of the limit-cycle mode; and the
-# VIN sine started a quarter, a half and three quarters of a period later.
+# VIN sine started a quarter, a half and three quarters of a clock period later.
 BLOCK_BENCHES := array clock_buffer comparator
 crossings: all
 	signoff sim signoff/dldo.toml $(BLOCK_BENCHES) --corner ff_cold --at temp=125 \

@@ -2,7 +2,7 @@
 
 With the drawn comparator, trim array and power array and the 200 ps output delay of the co-simulation view, the droop bench at ss_cold gives a recovery of 240.8 ns against at most 200 ns (clean-clone CI run). The earlier run with the schematic comparator and a 50 ps view delay gave 148 ns.
 
-The trace of that run shows the shape. VOUT falls to 854.6 mV within 60 ns of the step, and n climbs from 4 to 12, one unit every period once the run of high decisions reaches 2K. VOUT overshoots to 920.5 mV at about 150 ns. The take-back and the descent at full rate bring n to 7, two under the 9 that the 4 mA load needs, so at 230 to 240 ns one dip reaches 895.8 mV. That is 1.1 mV under the band (896.9 to 905.9 mV, the steady ripple widened by 2 mV on each side) and the last exit. The steady ripple at ss_cold is only 4.5 mV, so the band is the narrowest of the four corners.
+That run's VOUT trace, and a rerun of its deck with the unit count and the decision saved, show the shape. VOUT falls to 854.6 mV within 60 ns of the step, and n climbs from 4 to 12, one unit every period once the run of high decisions reaches 2K. VOUT overshoots to 920.5 mV at about 150 ns. The take-back and the descent at full rate bring n to 7, two under the 9 that the 4 mA load needs, so at 230 to 240 ns one dip reaches 895.8 mV. That is 1.1 mV under the band (896.9 to 905.9 mV, the steady ripple widened by 2 mV on each side) and the last exit. The steady ripple at ss_cold is only 4.5 mV, so the band is the narrowest of the four corners.
 
 ## Attempts
 
