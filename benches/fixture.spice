@@ -9,18 +9,7 @@ bclk clk_source 0 v = time < t_clock_stop ? v(clk_pulse) : 0
 rclk clk_source clk 1k
 ven en_source 0 pwl(0 0 {t_enable} 0 {t_enable + 100p} {vdd} {t_disable} {vdd} {t_disable + 100p} 0)
 ren en_source en 1k
-* The trim search on the nominal schematic gives s = -1 at tt, ss_cold and
-* ff_cold and s = 0 at ss_hot, the only corner hotter than 100 C.
-vtrim4 trim4_source 0 0
-vtrim3 trim3_source 0 0
-vtrim2 trim2_source 0 0
-vtrim1 trim1_source 0 0
-btrim0 trim0_source 0 v = temper > 100 ? 0 : {vdd}
-rtrim4 trim4_source trim4 1k
-rtrim3 trim3_source trim3 1k
-rtrim2 trim2_source trim2 1k
-rtrim1 trim1_source trim1 1k
-rtrim0 trim0_source trim0 1k
+.include trim_pins.spice
 
 * MACRO
 xdut vin 0 vref vout clk en trim4 trim3 trim2 trim1 trim0 test dldo_core

@@ -6,6 +6,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import ngspice
+from .ngspice import SimulationError
+
 FULL_CODE = 15
 DEFAULT_STEP_MV = 2.0
 
@@ -28,10 +31,6 @@ class OutOfWindow(Exception):
     def __init__(self, side):
         super().__init__("trip point above the staircase" if side > 0 else "trip point below the staircase")
         self.side = side
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 # CODE AND PINS
@@ -189,9 +188,6 @@ wrdata {trace} v(test)
 .end
 """
 
-FATAL = ("error on line", "simulation interrupted", "timestep too small", "simulation(s) aborted", "no such vector",
-         "fatal")
-
 
 class Bench:
     def __init__(self, folder, header, netlist, vdd, stdcells):
@@ -202,15 +198,7 @@ class Bench:
         self.decided = {}
         self.trips = {}
         self.folder.mkdir(parents=True, exist_ok=True)
-        self._spiceinit()
-
-    def _spiceinit(self):
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        models = sorted(kit.glob("*.osdi"))
-        if not models:
-            raise SimulationError(f"no OSDI models under {kit}")
-        lines = [f"osdi {path}" for path in models] + ["set num_threads=1"]
-        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        ngspice.write_spiceinit(self.folder)
 
     def _run(self, code, levels_mv):
         """One transient at one code; level j sets the decision read j periods after the warm-up."""
@@ -241,9 +229,7 @@ class Bench:
             (self.folder / f"{name}.sp").write_text(text_of_deck)
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
             (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-            text = (done.stdout + done.stderr).lower()
-            failed = done.returncode != 0 or any(word in text for word in FATAL)
-            if not failed:
+            if not ngspice.failed(done.returncode, done.stdout + done.stderr):
                 return parse_trace(trace, samples, self.vdd)
             trace.unlink(missing_ok=True)
         raise SimulationError(f"ngspice failed in {name} (code {code}); see {name}.log")
@@ -304,9 +290,8 @@ def environment():
 
 def main():
     env = environment()
-    stdcells = Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     bench = Bench(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]),
-                  stdcells)
+                  ngspice.stdcells())
     try:
         result = search(bench.decide, bench.trip)
     except (SimulationError, TraceError) as failure:
