@@ -12,7 +12,8 @@ module ring_controller #(
   localparam int UNITS = 18;
   localparam int RUN_MAX = 2 * K;
   localparam int RUN_BITS = $clog2(RUN_MAX + 1);
-  localparam int STATE_BITS = 2 * UNITS + 5 + RUN_BITS;
+  localparam int MARK_BITS = $clog2(UNITS);
+  localparam int STATE_BITS = 2 * UNITS + 5 + RUN_BITS + MARK_BITS;
 
   // STATE CLOCK
   // The ring state samples the registered decision on a delayed copy of CKD,
@@ -81,13 +82,14 @@ module ring_controller #(
   logic applied;  // decision taken into the state
   logic [RUN_BITS-1:0] run;
 
-  logic [5:0] ring_clock;  // eight flip-flops or fewer on each
+  logic [6:0] ring_clock;  // eight flip-flops or fewer on each
   logic full;
 
   logic [UNITS-1:0] next_kept;
   logic [UNITS-1:0] next_arc;
   logic [4:0] next_code;
   logic [RUN_BITS-1:0] next_run;
+  logic [MARK_BITS-1:0] next_mark;
 
   for (genvar i = 0; i < UNITS; i++) begin : g_arc
     always_ff @(posedge ring_clock[i/8] or negedge ring_reset_n)
@@ -107,6 +109,22 @@ module ring_controller #(
   always_ff @(posedge ring_clock[3] or negedge ring_reset_n)
     if (!ring_reset_n) run <= '0;
     else run <= next_run;
+
+  // TURN MARK
+  // The unit whose leaving sets the next extra advance. It moves on by one at
+  // each advance, so the units that lose a step of dwell to it change from
+  // turn to turn; with a fixed mark the units just ahead of it lost that step
+  // every turn and their on-time fell 12 to 15% below the mean.
+  logic [MARK_BITS-1:0] mark;
+  logic [UNITS-1:0] mark_unit;
+
+  always_ff @(posedge ring_clock[6] or negedge ring_reset_n)
+    if (!ring_reset_n) mark <= '0;
+    else mark <= next_mark;
+
+  for (genvar i = 0; i < UNITS; i++) begin : g_mark
+    assign mark_unit[i] = (mark == MARK_BITS'(i));
+  end
 
   // FULL FLAG FOR THE DITHER GATES
   // A copy of code[4] with no other load, so the main code reaches every
@@ -157,7 +175,7 @@ module ring_controller #(
 
   assign ring_busy = applied | (code != '0);
 
-  sg13g2_slgcp_1 ring_gate[5:0] (
+  sg13g2_slgcp_1 ring_gate[6:0] (
       .GCLK(ring_clock),
       .CLK (state_clock),
       .GATE(ring_busy),
@@ -234,30 +252,34 @@ module ring_controller #(
       end else if (step_down) join_mode = SHRINK;
     end
 
-    // Unit 0 leaves the arc at the tail once a turn. The arc then advances one
+    // Where the marked unit leaves the arc at the tail, the arc advances one
     // more unit, so a steady odd n does not hold the tail on one parity.
-    logic zero_source;
-    logic zero_neighbour;
-    logic pre_turn_zero;  // unit 0 after the update, before the turn advance
-    logic leaves_zero;
+    logic [UNITS-1:0] pre_shifted;
+    logic [UNITS-1:0] pre_neighbour;
+    logic [UNITS-1:0] pre_turn_arc;
+    logic leaves_mark;
+    logic [MARK_BITS-1:0] option_mark;
     logic [1:0] total_shift;
     logic [UNITS-1:0] shifted;
     logic [UNITS-1:0] neighbour;
     logic [UNITS-1:0] option_arc;
 
-    assign {zero_source, zero_neighbour} = (shift == 2'd1) ? {arc_copy[UNITS-1], arc_copy[UNITS-2]}
-                                        : (shift == 2'd2) ? {arc_copy[UNITS-2], arc_copy[UNITS-3]}
-                                        : {arc_copy[0], arc_copy[UNITS-1]};
+    assign pre_shifted = (shift == 2'd1) ? {arc_copy[UNITS-2:0], arc_copy[UNITS-1]}
+                       : (shift == 2'd2) ? {arc_copy[UNITS-3:0], arc_copy[UNITS-1:UNITS-2]}
+                       : arc_copy;
+
+    assign pre_neighbour = {pre_shifted[UNITS-2:0], pre_shifted[UNITS-1]};
 
     always_comb
       case (join_mode)
-        SHRINK: pre_turn_zero = zero_source & zero_neighbour;
-        GROW: pre_turn_zero = zero_source | zero_neighbour;
-        default: pre_turn_zero = zero_source;
+        SHRINK: pre_turn_arc = pre_shifted & pre_neighbour;
+        GROW: pre_turn_arc = pre_shifted | pre_neighbour;
+        default: pre_turn_arc = pre_shifted;
       endcase
 
-    assign leaves_zero = (full | arc_copy[0]) & ~(option_code[4] | pre_turn_zero);
-    assign total_shift = shift + {1'b0, leaves_zero};
+    assign leaves_mark = ~option_code[4] & |(mark_unit & (arc_copy | {UNITS{full}}) & ~pre_turn_arc);
+    assign option_mark = !leaves_mark ? mark : (mark == MARK_BITS'(UNITS - 1)) ? '0 : mark + 1'b1;
+    assign total_shift = shift + {1'b0, leaves_mark};
 
     assign shifted = (total_shift == 2'd1) ? {arc_copy[UNITS-2:0], arc_copy[UNITS-1]}
                    : (total_shift == 2'd2) ? {arc_copy[UNITS-3:0], arc_copy[UNITS-1:UNITS-2]}
@@ -290,7 +312,7 @@ module ring_controller #(
            (option_head_slot & option_arc[(i+1)%UNITS] & option_arc[(i+2)%UNITS]));
     end
 
-    assign candidate[d] = {option_kept, option_arc, option_code, option_run};
+    assign candidate[d] = {option_kept, option_arc, option_code, option_run, option_mark};
   end
 
   // One kit multiplexer a state bit, so the registered decision passes one
@@ -304,7 +326,7 @@ module ring_controller #(
       .S (decision_state_n)
   );
 
-  assign {next_kept, next_arc, next_code, next_run} = next_state;
+  assign {next_kept, next_arc, next_code, next_run, next_mark} = next_state;
 
   // UNIT OUTPUTS
   // Each output is a NAND of the kept register and the dither term, so the

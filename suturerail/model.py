@@ -111,15 +111,16 @@ class RingController:
     def reset(self, code=0):
         self.rule.reset()
         self.tail, self.length, self.code, self.decision = 0, code, code, 0
+        self.mark = 0  # unit whose leaving sets the next turn advance
 
     @staticmethod
     def units(tail, length):
         return (np.arange(UNITS) - tail) % UNITS < length
 
     @staticmethod
-    def stored_holds_zero(tail, length, decision):
+    def stored_holds(tail, length, decision, unit):
         # The stored arc also holds the two units past the head after a low decision.
-        return (-tail) % UNITS < (length if decision else length + 2)
+        return (unit - tail) % UNITS < (length if decision else length + 2)
 
     def on(self):
         return self.units(self.tail, self.length)
@@ -139,9 +140,11 @@ class RingController:
         tail %= UNITS
 
         # ONE EXTRA UNIT A TURN
-        if self.turn_advance and self.stored_holds_zero(self.tail, self.length, self.decision) \
-                and not self.stored_holds_zero(tail, length, decision):
+        # Where the marked unit leaves, and the mark then moves on by one.
+        if self.turn_advance and self.stored_holds(self.tail, self.length, self.decision, self.mark) \
+                and not self.stored_holds(tail, length, decision, self.mark):
             tail = (tail + 1) % UNITS
+            self.mark = (self.mark + 1) % UNITS
 
         self.tail, self.length, self.code, self.decision = tail, length, self.code + change, decision
         return dither, self.on()

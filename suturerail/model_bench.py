@@ -3,7 +3,9 @@ import resource
 import sys
 from pathlib import Path
 
-from . import blocks, measure, ngspice
+import numpy as np
+
+from . import activity, blocks, measure, model, ngspice, nbti
 
 
 def environment():
@@ -27,6 +29,69 @@ def block_runs(folder, header, netlist, vdd):
     return figures
 
 
+def corner_of(parts, vdd):
+    """The loop model's corner from the block runs."""
+    return model.Corner(
+        vin=vdd, capacitance=parts["load_capacitance"] + parts["array_capacitance"],
+        unit_vout=parts["unit_vout"], unit_current=parts["unit_current"],
+        sample_delay=parts["sample_delay"], dither_delay=parts["dither_delay"], main_delay=parts["main_delay"],
+        unit_rise=parts["unit_rise"], unit_vin_slope=parts["unit_vin_slope"], unit_spread=parts["unit_spread"],
+        bleed_current=parts["bleed_current"], bleed_conductance=parts["bleed_conductance"],
+        offset=parts["offset"], noise=parts["noise"])
+
+
+def constant(value):
+    return lambda t: np.full(np.shape(t), value)
+
+
+# The transistor run's own length and start: VOUT at VREF, n at 0, EN rising
+# in the first period.
+def agreement(corner, transistors):
+    """Model steady ripple at the transistor run's operating point, noise off, against the transistors'."""
+    matched = model.at_operating_point(corner, transistors["mean_units"], transistors["load"],
+                                       transistors["mean_vout"])
+    result = model.run(matched, model.RingController(), constant(transistors["load"]),
+                       periods=blocks.WHOLE_PERIODS)
+    figures = model.steady(result, blocks.STEADY_PERIODS)
+    error = abs(figures["ripple"] - transistors["ripple_mv"] * 1e-3) / (transistors["ripple_mv"] * 1e-3) * 100
+    return {"ripple_error_pct": error, "matched_ripple_mv": figures["ripple"] * 1e3,
+            "matched_span": figures["span"], "matched_unit_ua": matched.unit(transistors["mean_vout"]) * 1e6}
+
+
+STEP_AT = 852e-9  # the droop bench's step
+STEP_PERIODS = 215
+SEED = 1
+
+
+def loop_figures(corner):
+    """The model's own ripple at 3 mA and the 2 to 4 mA step, with its noise, from the block parameters."""
+    steady = model.run(corner, model.RingController(), constant(3e-3), periods=blocks.WHOLE_PERIODS,
+                       noise_seed=SEED)
+    figures = model.steady(steady, blocks.STEADY_PERIODS)
+    step = model.run(corner, model.RingController(), model.load_step(2e-3, 4e-3, STEP_AT), periods=STEP_PERIODS,
+                     noise_seed=SEED)
+    response = model.step_response(step, STEP_AT)
+    published = model.run(corner, model.ShiftController(), constant(3e-3), periods=blocks.WHOLE_PERIODS,
+                          noise_seed=SEED)
+    shift_figures = model.steady(published, blocks.STEADY_PERIODS)
+    return {"model_ripple_mv": figures["ripple"] * 1e3, "model_span": figures["span"],
+            "model_error_mv": figures["error"] * 1e3, "model_droop_mv": response["droop"] * 1e3,
+            "model_recovery_ns": response["recovery"] * 1e9, "model_overshoot_mv": response["overshoot"] * 1e3,
+            "published_ripple_mv": shift_figures["ripple"] * 1e3, "published_span": shift_figures["span"]}
+
+
+def stress_figures(corner, sensitivity):
+    """Stress balance over the 2000-cycle profile and ripple growth under NBTI, for the ring and the
+    published controller."""
+    ring = nbti.growth(corner, model.RingController(), sensitivity)
+    published = nbti.growth(corner, model.ShiftController(), sensitivity)
+    return {"balance_pct": activity.balance_pct(ring.activity),
+            "published_balance_pct": activity.balance_pct(published.activity),
+            "nbti_growth_pct": ring.growth_pct, "published_nbti_growth_pct": published.growth_pct,
+            "nbti_ripple_before_mv": ring.ripple_before * 1e3, "nbti_ripple_after_mv": ring.ripple_after * 1e3,
+            "nbti_largest_shift_mv": ring.shift.max() * 1e3}
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -36,7 +101,10 @@ def main():
     try:
         parts = block_runs(folder, header, netlist, vdd)
         transistors = blocks.whole_circuit(folder, header, netlist, vdd)
-    except (ngspice.SimulationError, measure.MeasureError, OSError) as failure:
+        corner = corner_of(parts, vdd)
+        results = {**agreement(corner, transistors), **loop_figures(corner),
+                   **stress_figures(corner, parts["unit_sensitivity"])}
+    except (ngspice.SimulationError, measure.MeasureError, OSError, ValueError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
 
@@ -44,8 +112,11 @@ def main():
         if name in ("unit_vout", "unit_current", "unit_spread"):
             continue
         print(f"{name} = {value:.6g}")
+    print(f"unit_ua = {corner.unit(corner.vref) * 1e6:.6g}")
     for name, value in transistors.items():
         print(f"transistor_{name} = {value:.6g}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     return 0

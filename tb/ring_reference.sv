@@ -15,6 +15,7 @@ module ring_reference #(
   int  length;  // units on, n + 2p
   int  code;  // n
   int  run;
+  int  mark;  // unit whose leaving sets the next turn advance
   bit  decision;  // p
   bit  enable_first;
   bit  enabled;
@@ -25,6 +26,7 @@ module ring_reference #(
   int  new_length;
   int  new_code;
   int  new_run;
+  int  new_mark;
 
   function automatic bit holds_unit(int first, int count, int unit);
     return ((unit - first + UNITS) % UNITS) < count;
@@ -33,8 +35,8 @@ module ring_reference #(
   // The stored arc is the units on plus the dither slot, which is the tail
   // pair of the units on after a high decision and the two units past the
   // head after a low one.
-  function automatic bit stored_holds_zero(int first, int count, bit high);
-    return high ? holds_unit(first, count, 0) : holds_unit(first, count + 2, 0);
+  function automatic bit stored_holds(int first, int count, bit high, int unit);
+    return high ? holds_unit(first, count, unit) : holds_unit(first, count + 2, unit);
   endfunction
 
   always @(posedge CKD) TEST <= DEC;
@@ -55,6 +57,7 @@ module ring_reference #(
       length <= 0;
       code <= 0;
       run <= 0;
+      mark <= 0;
       decision <= 0;
     end else begin
       next = DEC;
@@ -87,14 +90,18 @@ module ring_reference #(
       new_tail = new_tail % UNITS;
 
       // ONE EXTRA UNIT A TURN
-      if (stored_holds_zero(tail, length, decision) &&
-          !stored_holds_zero(new_tail, new_length, next))
+      // Where the marked unit leaves, and the mark then moves on by one.
+      new_mark = mark;
+      if (stored_holds(tail, length, decision, mark) && !stored_holds(new_tail, new_length, next, mark)) begin
         new_tail = (new_tail + 1) % UNITS;
+        new_mark = (mark + 1) % UNITS;
+      end
 
       tail <= new_tail;
       length <= new_length;
       code <= new_code;
       run <= new_run;
+      mark <= new_mark;
       decision <= next;
     end
 

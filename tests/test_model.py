@@ -307,8 +307,6 @@ def stress_balance(plant, controller):
     return activity.balance_pct(model.stress_activity(plant, controller))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the once-per-turn advance always falls where unit 0 "
-                   "leaves, so the units then in the arc lose a step of dwell every turn")
 @pytest.mark.parametrize("plant", [SS_HOT, FF_COLD], ids=["ss_hot", "ff_cold"])
 def test_stress_balance_of_the_ring_meets_the_row(plant):
     assert stress_balance(plant, model.RingController()) <= 10
@@ -329,6 +327,16 @@ def test_turn_advance_helps_a_steady_odd_n():
         assert set(result.code[200:]) == {3}
         balance[advance] = activity.balance_pct(activity.activity(result.on[200:]))
     assert balance[False] > balance[True] + 3
+
+
+def test_moving_mark_spreads_the_advance_over_every_unit():
+    """Held at an even n for 2000 periods, a fixed mark would leave the same units short every turn."""
+    load = constant(5 * SS_HOT.unit(0.9))  # holds n = 4
+    controller = model.RingController()
+    result = model.run(SS_HOT, controller, load, periods=2000, start_code=4)
+    assert set(result.code[200:]) == {4}
+    assert activity.balance_pct(activity.activity(result.on[200:])) < 5
+    assert controller.mark != 0
 
 
 def test_stress_profile_holds_odd_and_even_codes():
