@@ -380,13 +380,20 @@ def gate_delays(time, on, clk, current, vdd, hold_high):
             raise measure.MeasureError(f"no clock edge before the step through {level:g}")
         return at - before[-1], at
 
+    # The pair that leaves first holds unit 0, where the turn mark starts, so the
+    # ring advances on that edge and the main unit hands over to its neighbour
+    # at the state clock. The main unit's own turn-off comes K edges later.
+    handover = 5e-9
     pair_on, pair_on_at = delay(1.0, True, 0.0)
     main_on, main_on_at = delay(2.5, True, pair_on_at)
     pair_off, pair_off_at = delay(2.0, False, hold_high)
-    main_off, _ = delay(0.5, False, pair_off_at)
-    for name, at, level in (("pair", pair_on_at + 2e-9, 2), ("main unit", main_on_at + 2e-9, 3)):
-        if abs(np.interp(at, time, on) - level) > 0.1:
-            raise measure.MeasureError(f"{level} units are not on after the {name} step")
+    main_off, main_off_at = delay(0.5, False, pair_off_at + handover)
+    plateaus = ((pair_on_at, main_on_at, 2, 0.5e-9), (main_on_at, pair_off_at, 3, 0.5e-9),
+                (pair_off_at, main_off_at, 1, handover), (main_off_at, time[-1], 0, 0.5e-9))
+    for start, stop, level, settle in plateaus:
+        inside = (time > start + settle) & (time < stop - 0.5e-9)
+        if not inside.any() or np.max(np.abs(on[inside] - level)) > 0.1:
+            raise measure.MeasureError(f"the units on do not hold at {level} from {start:g} to {stop:g} s")
 
     # A unit's current, read at the main unit's step: 10 to 90 % of its rise.
     window = (time >= main_on_at - 2e-9) & (time <= main_on_at + 3e-9)
@@ -408,10 +415,14 @@ def gate_delays(time, on, clk, current, vdd, hold_high):
 
 # WHOLE CIRCUIT
 
-WHOLE_PERIODS = 240
+# The load ramps up over the first periods, slower than the K cadence adds units
+# at the weakest corner, so the loop reaches 3 mA without a full-rate climb and
+# its overshoot; from a step the code settled only after 65 periods at ss_hot.
+WHOLE_PERIODS = 250
+RAMP_PERIODS = 30
 STEADY_PERIODS = 200
 
-WHOLE = """model whole circuit at 3 mA from VOUT at VREF
+WHOLE = """model whole circuit at 3 mA from VOUT at VREF, the load ramped up
 .include {header}
 .include {netlist}
 .include {stdcells}
@@ -421,7 +432,7 @@ WHOLE = """model whole circuit at 3 mA from VOUT at VREF
 
 .param t_enable=1n t_disable=1 t_clock_stop=1
 vsup vsupply 0 {vdd}
-vload load_set 0 {load}
+vload load_set 0 pwl(0 0 {ramp}n {load})
 .ic v(vout)={vref}
 
 .control
@@ -445,7 +456,7 @@ def whole_circuit(folder, header, netlist, vdd, load=3e-3):
     stop = 1.0 + WHOLE_PERIODS * PERIOD_NS
     ngspice.run(folder, "whole", WHOLE.format(
         header=header, netlist=netlist, stdcells=ngspice.stdcells(), root=ROOT, view=cosim_view(folder),
-        vdd=vdd, vref=VREF, load=load, stop=stop))
+        vdd=vdd, vref=VREF, load=load, ramp=RAMP_PERIODS * PERIOD_NS, stop=stop))
     trace = loop_trace(Path(folder) / "loop.txt")
     marks = {"vref": VREF, "period_ns": PERIOD_NS, "sample_ns": 14.0, "steady_periods": STEADY_PERIODS,
              "end_ns": stop}

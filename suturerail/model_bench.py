@@ -1,6 +1,7 @@
 import os
 import resource
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -40,22 +41,33 @@ def corner_of(parts, vdd):
         offset=parts["offset"], noise=parts["noise"])
 
 
-def constant(value):
-    return lambda t: np.full(np.shape(t), value)
+def ramped(load):
+    """The transistor run's load: up from 0 over the ramp, then steady."""
+    return model.load_profile([0.0, blocks.RAMP_PERIODS * blocks.PERIOD_NS * 1e-9], [0.0, load])
 
 
-# The transistor run's own length and start: VOUT at VREF, n at 0, EN rising
-# in the first period.
+MATCHING_RUNS = 3
+
+
 def agreement(corner, transistors):
-    """Model steady ripple at the transistor run's operating point, noise off, against the transistors'."""
+    """Model steady ripple at the transistor run's operating point, noise off, against the transistors'.
+
+    Steady ripple at K = 3 moves in steps with I/u, so the model runs with u scaled to the transistor
+    run's mean units on and with its mean VOUT moved onto the transistor run's, by the comparator's trip
+    point, since u falls with VOUT."""
     matched = model.at_operating_point(corner, transistors["mean_units"], transistors["load"],
                                        transistors["mean_vout"])
-    result = model.run(matched, model.RingController(), constant(transistors["load"]),
-                       periods=blocks.WHOLE_PERIODS)
-    figures = model.steady(result, blocks.STEADY_PERIODS)
+    for _ in range(MATCHING_RUNS):
+        result = model.run(matched, model.RingController(), ramped(transistors["load"]),
+                           periods=blocks.WHOLE_PERIODS)
+        figures = model.steady(result, blocks.STEADY_PERIODS)
+        window = result.time >= result.time[-1] - blocks.STEADY_PERIODS * corner.period
+        shift = transistors["mean_vout"] - result.vout[window].mean()
+        matched = replace(matched, offset=matched.offset + shift)
     error = abs(figures["ripple"] - transistors["ripple_mv"] * 1e-3) / (transistors["ripple_mv"] * 1e-3) * 100
     return {"ripple_error_pct": error, "matched_ripple_mv": figures["ripple"] * 1e3,
-            "matched_span": figures["span"], "matched_unit_ua": matched.unit(transistors["mean_vout"]) * 1e6}
+            "matched_span": figures["span"], "matched_unit_ua": matched.unit(transistors["mean_vout"]) * 1e6,
+            "matched_vout_error_mv": -shift * 1e3}
 
 
 STEP_AT = 852e-9  # the droop bench's step
@@ -65,13 +77,13 @@ SEED = 1
 
 def loop_figures(corner):
     """The model's own ripple at 3 mA and the 2 to 4 mA step, with its noise, from the block parameters."""
-    steady = model.run(corner, model.RingController(), constant(3e-3), periods=blocks.WHOLE_PERIODS,
+    steady = model.run(corner, model.RingController(), ramped(3e-3), periods=blocks.WHOLE_PERIODS,
                        noise_seed=SEED)
     figures = model.steady(steady, blocks.STEADY_PERIODS)
     step = model.run(corner, model.RingController(), model.load_step(2e-3, 4e-3, STEP_AT), periods=STEP_PERIODS,
                      noise_seed=SEED)
     response = model.step_response(step, STEP_AT)
-    published = model.run(corner, model.ShiftController(), constant(3e-3), periods=blocks.WHOLE_PERIODS,
+    published = model.run(corner, model.ShiftController(), ramped(3e-3), periods=blocks.WHOLE_PERIODS,
                           noise_seed=SEED)
     shift_figures = model.steady(published, blocks.STEADY_PERIODS)
     return {"model_ripple_mv": figures["ripple"] * 1e3, "model_span": figures["span"],

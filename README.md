@@ -186,22 +186,28 @@ The on-set is one contiguous arc of the ring. Units are added at the head and re
 so the arc walks one way. The arc length is n + 2p, where p is the latest decision and n the main-array
 code (0 to 16). n steps toward the decision after K = 3 equal decisions, and on every edge once a run
 reaches 2K. A reversal after a run of 2K that moved n restarts the run count at K, so n steps back on that
-same edge instead of overshooting. Once a ring turn, head and tail advance by one extra unit on the same
-edge, so that a steady odd n does not leave the tail on positions of one parity.
+same edge instead of overshooting. Once a ring turn, where a marked unit leaves the arc, head and tail
+advance by one extra unit on the same edge, so that a steady odd n does not leave the tail on positions of
+one parity. The mark then moves on by one unit, so the units that lose that step of dwell change from turn
+to turn (design failures, stress balance with a fixed turn mark).
 
 DEC reaches one flip-flop, p, on the rising edge of CKD, so a decision that resolves late cannot split the
 ring state. Its Q drives the dither gates and its Q_N the state select. The rest of the state runs on a
-copy of CKD delayed by a kit delay cell, through six clock-gate cells of at most eight flip-flops each,
+copy of CKD delayed by a kit delay cell, through seven clock-gate cells of at most eight flip-flops each,
 and samples p in the same period through one kit multiplexer a bit. Each unit's kept term is a flip-flop
 of its own, loaded from the next state, so it changes once at the state clock. Each ON is a kit nand2_2 of
 the kept flip-flop and the dither term (o21ai_1).
 
 | Path, synthesised netlist, OpenSTA with the 5% derate and 32 fF on each ON | slow_1p08V_125C | fast_1p32V_m40C | Budget |
 |---|---|---|---|
-| CKD to ON through p (dither pair) | 0.922 ns | 0.410 ns | 0.8 ns at slow |
-| CKD to ON through the state registers (main code) | 2.088 ns | 0.924 ns | 2.0 ns at slow |
-| select path into the state registers, slack | -0.109 ns | -0.037 ns | not negative |
-| hold slack | 0.300 ns | 0.132 ns | not negative |
+| CKD to ON through p (dither pair) | 0.930 ns | 0.413 ns | 0.8 ns at slow |
+| CKD to ON through the state registers (main code) | 2.123 ns | 0.939 ns | 2.0 ns at slow |
+| select path into the state registers, slack | -0.108 ns | -0.037 ns | not negative |
+| hold slack | 0.299 ns | 0.132 ns | not negative |
+
+The synthesised controller holds 55 flip-flops and 763 cells (9,807 um2 of cell area, Yosys on the typical
+Liberty view); the moving turn mark added five flip-flops and about 1,850 um2 to the 50 flip-flops and
+7,956 um2 before it.
 
 The budgets and the select path are not met yet; the three attempts are in doc/failures and the misses
 stand on the pending list. The loop benches run this netlist in Icarus through d_cosim with the SDF delays
