@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 
 CELLS := comparator offset_trim power_array clock_buffer
 
-.PHONY: all netlists controller layout merged logic test startup gatelevel crossings clean
+.PHONY: all netlists controller layout merged logic test startup gatelevel crossings trim-temperature plots clean
 
 all: netlists controller layout merged
 
@@ -155,6 +155,19 @@ crossings: all
 	  --out build/crossings/ff_cold_load
 	signoff sim signoff/dldo.toml vin_noise --corner ff_cold --at vin_shift=2.5n,5n,7.5n -j 3 \
 	  --out build/crossings/ff_cold_sine
+
+# The product is trimmed once, at 25 C and the typical supply. The search keeps a
+# code for each mismatch sample, and the same samples (a sample's seed is its
+# number) are then run at that code from -40 C to 125 C. The held-code runs print
+# no figures of the offset rows, so they run under a configuration of their own.
+TRIM_RUNS := build/trim_temperature
+TRIM_SAMPLES := 20
+trim-temperature: all
+	signoff sim signoff/dldo.toml offset --corner tt --samples $(TRIM_SAMPLES) -j 2 --out $(TRIM_RUNS)/search
+	python3 -m suturerail.trim_temperature codes $(TRIM_RUNS) --samples $(TRIM_SAMPLES)
+	signoff sim signoff/crossings/trim_temperature.toml offset_held --samples $(TRIM_SAMPLES) -j 2 \
+	  --out $(TRIM_RUNS)/held
+	python3 -m suturerail.trim_temperature summary $(TRIM_RUNS) --samples $(TRIM_SAMPLES)
 
 clean:
 	rm -rf build

@@ -27,6 +27,10 @@ class TraceError(ValueError):
     pass
 
 
+class CodeFileError(ValueError):
+    pass
+
+
 class OutOfWindow(Exception):
     def __init__(self, side):
         super().__init__("trip point above the staircase" if side > 0 else "trip point below the staircase")
@@ -275,6 +279,38 @@ class Bench:
         raise SimulationError(f"trip point at code {code} not found within {RETRIES} window shifts")
 
 
+# FIXED CODE
+
+def read_codes(path):
+    """Kept code of each sample from lines of sample number and signed code."""
+    path = Path(path)
+    if not path.is_file():
+        raise CodeFileError(f"no code file at {path}")
+    codes = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            sample, code = (int(field) for field in fields)
+            pins(code)
+        except ValueError:
+            raise CodeFileError(f"{path.name} line {number}: expected a sample and a code, got {line!r}") from None
+        if sample in codes:
+            raise CodeFileError(f"{path.name} line {number}: sample {sample} given twice")
+        codes[sample] = code
+    if not codes:
+        raise CodeFileError(f"{path.name} holds no codes")
+    return codes
+
+
+def fixed_trip(trip, code):
+    """Trip point at a code chosen beforehand. The second staircase is centred on the
+    first one's answer with a quarter of its step."""
+    trip(code)
+    return trip(code)
+
+
 # ENTRY
 
 def environment():
@@ -288,10 +324,29 @@ def environment():
     return os.environ
 
 
+def held(bench, path, seed):
+    """The trip point at the code that a search at another temperature kept for this sample."""
+    try:
+        codes = read_codes(path)
+        if seed not in codes:
+            raise CodeFileError(f"{Path(path).name} has no code for sample {seed}")
+        code = codes[seed]
+        value = fixed_trip(bench.trip, code)
+    except (CodeFileError, SimulationError, TraceError) as failure:
+        print(f"trim: {failure}", file=sys.stderr)
+        return 1
+    print(f"code = {code}")
+    print(f"held_trip_mv = {value:.3f}")
+    print(f"runs = {bench.runs}")
+    return 0
+
+
 def main():
     env = environment()
     bench = Bench(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]),
                   ngspice.stdcells())
+    if env.get("TRIM_CODES"):
+        return held(bench, env["TRIM_CODES"], int(env.get("SIGNOFF_SEED", "0")))
     try:
         result = search(bench.decide, bench.trip)
     except (SimulationError, TraceError) as failure:
