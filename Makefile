@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 
 CELLS := comparator offset_trim power_array clock_buffer
 
-.PHONY: all netlists controller layout merged logic test startup gatelevel crossings trim-temperature plots clean
+.PHONY: all netlists controller layout merged logic test startup gatelevel crossings trim-temperature droop plots clean
 
 all: netlists controller layout merged
 
@@ -122,10 +122,26 @@ $(CTRL)/sta_%.txt: $(CTRL)/ring_controller.v flow/ctrl_sta.tcl flow/ctrl.sdc
 # MAIN JOB AND TESTS
 RUNS := build/signoff
 
+STARTUP_RUN := $(RUNS)/dldo.sim.startup/spec/startup/tt
+DROOP_RUN := $(RUNS)/dldo.sim.droop/spec/droop/tt
+PLOT_STARTUP := python3 -m suturerail.plot startup $(STARTUP_RUN) doc/startup_tt.png \
+  --title "Start-up at 3 mA, tt, drawn blocks extracted"
+PLOT_DROOP := python3 -m suturerail.plot droop $(DROOP_RUN) doc/droop_tt.png \
+  --title "Load step from 2 to 4 mA, tt, drawn blocks extracted"
+
 startup: all
 	signoff sim signoff/dldo.toml startup --corner tt
-	python3 -m suturerail.plot $(RUNS)/dldo.sim.startup/spec/startup/tt doc/startup_tt.png \
-	  --title "Startup at 3 mA, tt, schematic"
+	$(PLOT_STARTUP)
+
+droop: all
+	signoff sim signoff/dldo.toml droop --corner tt
+	$(PLOT_DROOP)
+
+# PLOTS
+# Redrawn from the run folders that make startup and make droop leave.
+plots:
+	$(PLOT_STARTUP)
+	$(PLOT_DROOP)
 
 test: all
 	python3 -m pytest -q tests

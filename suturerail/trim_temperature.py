@@ -52,7 +52,7 @@ def search(folder, samples):
         raise RecordError(f"{folder} holds samples {sorted(key[0] for key in runs)}, not 1 to {samples}")
     result = {}
     for (sample,), run in sorted(runs.items()):
-        values = figures(run / "command.log", ("code", "trimmed_mv", "untrimmed_mv"))
+        values = figures(run / "command.log", ("code", "trimmed_mv", "untrimmed_mv", "trim_margin_mv"))
         if values["code"] != int(values["code"]) or abs(values["code"]) > 15:
             raise RecordError(f"{run}: code {values['code']:g} is not a trim code")
         values["code"] = int(values["code"])
@@ -107,10 +107,13 @@ def record(found, trips, failures, samples):
     codes = [values["code"] for values in found.values()]
     trimmed = {sample: values["trimmed_mv"] for sample, values in found.items()}
     untrimmed = {sample: values["untrimmed_mv"] for sample, values in found.items()}
+    # The search measures code 0 and the full code that corrects the offset, 15 codes apart.
+    steps = [(abs(values["untrimmed_mv"]) + values["trim_margin_mv"]) / 15 for values in found.values()]
     sample, value = worst(trimmed)
     lines = [
         f"Search at 25 C: {samples} samples, codes {min(codes)} to {max(codes)}, "
         f"trimmed offset at most {value:.3f} mV (sample {sample}), untrimmed sigma {spread(untrimmed)[1]:.3f} mV",
+        f"Trim step over half the range: mean {statistics.mean(steps):.3f} mV, {min(steps):.3f} to {max(steps):.3f} mV",
         "",
         "| Temperature | Runs | Failed | Worst | Sample | Mean | Sigma |",
         "|---|---|---|---|---|---|---|",
