@@ -225,4 +225,5 @@ run is named, its result is in the README's results table.
      - The product trims once at one temperature, while the rows trim at each corner.
      - medium
      - The offset across temperature for the code searched at 25 C goes in the datasheet.
-     - Datasheet (not written yet; on the pending list).
+     - The datasheet's trimmed offset across temperature, from ``make trim-temperature`` (20 samples at tt,
+       the code searched at 25 C held at -40 C and 125 C), run once and recorded.

@@ -279,7 +279,7 @@ class Bench:
         raise SimulationError(f"trip point at code {code} not found within {RETRIES} window shifts")
 
 
-# FIXED CODE
+# HELD CODE
 
 def read_codes(path):
     """Kept code of each sample from lines of sample number and signed code."""
@@ -325,7 +325,7 @@ def environment():
 
 
 def held(bench, path, seed):
-    """The trip point at the code that a search at another temperature kept for this sample."""
+    """The trip point at the code that an earlier search kept for this sample."""
     try:
         codes = read_codes(path)
         if seed not in codes:

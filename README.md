@@ -243,8 +243,17 @@ merge, and the controller's self-checking Icarus bench):
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test`, runs `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`.
 
-Two longer runs stay outside CI, with their figures under Results: `make crossings` (about 60 CPU
-minutes) and `make gatelevel` (about 36 CPU minutes on one thread).
+Longer runs stay outside CI, with their figures under Results or in the datasheet (`doc/datasheet.md`):
+
+| Target | What it runs | CPU |
+|---|---|---|
+| `make crossings` | each block's shortest bench, the no-load case and the start-up outside the CI corners | about 60 min |
+| `make gatelevel` | the whole circuit with the synthesised controller on transistors at ss_hot | about 36 min |
+| `make trim-temperature` | the trim search at 25 C on 20 samples at tt, then each sample at its kept code at -40, 25 and 125 C | about 28 min |
+| `make droop` | the droop bench at tt and its plot, `doc/droop_tt.png` | about 6 min |
+
+`make plots` redraws `doc/startup_tt.png` and `doc/droop_tt.png` from the run folders that `make startup`
+and `make droop` leave, and fails where a folder is missing.
 
 ## Layout of the repository
 
@@ -257,7 +266,7 @@ minutes) and `make gatelevel` (about 36 CPU minutes on one thread).
 | tb/ | controller benches and reference model for Icarus |
 | benches/ | ngspice decks, one a bench, and the shared loop fixture |
 | flow/ | controller synthesis, timing repair, STA, the netlist converter and the finger merge of the drawn blocks |
-| suturerail/ | measurements of the loop benches, the production trim procedure, plots |
-| signoff/ | configuration, the locked limits copy, pending list; crossings/ holds the corners that `make crossings` adds |
+| suturerail/ | measurements of the loop benches, the production trim procedure and its record over temperature, plots |
+| signoff/ | configuration, the locked limits copy, pending list; crossings/ holds the configurations of the runs outside CI |
 | tests/ | pytest, with tests/cases, tests/fixtures and tests/faults |
-| doc/ | design review table, design failures, plots |
+| doc/ | datasheet, design review table, design failures, plots |

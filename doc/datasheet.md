@@ -1,0 +1,212 @@
+# SutureRail datasheet
+
+SutureRail is a clocked digital LDO hard macro in IHP SG13G2. It regulates VOUT to the reference VREF (0.9
+V) from a VIN of 1.10 to 1.32 V, for loads of 0 to 6 mA on 1 nF of cap_cmim placed outside the core. A
+StrongARM comparator compares VOUT with VREF at every rising edge of the 100 MHz clock. An N+2
+unidirectional ring controller turns 18 identical power units on and off. Each unit is a PMOS switch in
+series with an rppd ballast resistor. Sixteen units carry the load and two more form the dither pair,
+which holds the limit cycle at mode one. The on-set walks one way round the ring, so every unit carries
+the same stress. The comparator offset is trimmed through a 5-bit capacitive array on its latch nodes,
+searched in production through the TEST pin at 25 C.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 1.10 to 1.32 V | power units, gate drivers, comparator, clock buffer and controller |
+| VSS | ground | 0 V | |
+| VREF | input | 0.9 V | comparator reference, held inside by 15 pF of cap_cmim |
+| VOUT | output | 0.9 V | regulated output, 0 to 6 mA |
+| CLK | input | 0 to VIN, 100 MHz | sampling clock |
+| EN | input | 0 to VIN, asynchronous | high regulates, low turns every unit off at once with or without a clock |
+| TRIM[4:0] | input | 0 to VIN, static | signed trim code, +TRIM[3:0] with TRIM[4] high and -TRIM[3:0] with TRIM[4] low (the trip point rises with the code) |
+| TEST | output | 0 to VIN | comparator decision registered at every CKD edge, also while EN is low |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VIN | 1.10 | 1.20 | 1.32 | V |
+| VREF | | 0.90 | | V |
+| Temperature | -40 | 25 | 125 | C |
+| CLK frequency | | 100 | | MHz |
+| Load current | 0 | | 6 | mA |
+| Output capacitor, cap_cmim outside the core | | 1 | | nF |
+
+Every figure below was taken with the sources of the testbenches. VIN comes through 0.5 ohm, CLK and the
+logic pins through kit cells or 1 kohm with 100 ps edges, VREF through 10 kohm, and the load is a current
+sink with 1 ns edges. Minimum, typical and maximum are taken over the four CI corners, and the typical
+value is the tt corner.
+
+| Corner | Process | VIN | Temperature | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 25 C | typical |
+| ss_cold | ss | 1.10 V | -40 C | wcs |
+| ss_hot | ss | 1.10 V | 125 C | wcs |
+| ff_cold | ff | 1.32 V | -40 C | bcs |
+
+## Sources of the figures
+
+In every run below the comparator, the trim array and the power array are simulated from their extracted
+layouts (capacitance only, parallel fingers merged, strap resistances estimated in the core netlist). The
+clock buffer and the kit cells stay schematic. The kit cells are the controller's last gates in the loop
+benches, the whole synthesised controller in the quiescent and gate-level runs, and the TEST flip-flop of
+the offset bench. In the loop benches the rest of the controller runs in Icarus through d_cosim with the
+SDF delays of the Liberty corner nearest the supply. signoff labels every row of this configuration "on
+the schematic" because of the blocks that stay schematic. "Extracted" in the tables below means this mix.
+No figure in this datasheet comes from the loop model.
+
+| Run | Contents | Commit |
+|---|---|---|
+| CI | clean-clone run of `.ci/run`, `signoff run` whole on each configuration | 2c78d74, with the same figures at 8ad28ef, e27ecf6 and e6a859a |
+| crossings | `make crossings`, each block's shortest bench, the no-load case and the start-up outside the CI corners | |
+| gatelevel | `make gatelevel`, the whole circuit with the synthesised controller on transistors at ss_hot | |
+| trim-temperature | `make trim-temperature`, the trim search at 25 C and the trip point at the kept code from -40 C to 125 C | e15c5d5 |
+| startup, droop | `make startup` and `make droop` at tt, the traces of the plots below | 1ecbd2f |
+
+A missed row is printed in bold with its figure and stands on the pending list. The startup and droop runs
+at tt give the CI figures again (mean error 0.16 mV, ripple 12.7 mV, settling 445 ns, start-up overshoot
+121 mV, droop 25.5 mV, recovery 66.5 ns).
+
+## Regulation
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Mean VOUT error | 1 mA | 0.82 | 1.11 | 2.73 | mV | at most 25 | extracted | CI |
+| Mean VOUT error | 3 mA | 0.16 | 0.16 | 4.56 | mV | at most 25 | extracted | CI |
+| Mean VOUT error | 6 mA | 1.51 | 2.02 | 2.02 | mV | at most 25 | extracted | CI |
+| Steady ripple, peak to peak | 3 mA, 200 periods | 6.0 | 12.7 | 16.6 | mV | at most 45 (stretch 20) | extracted | CI |
+| Main-code span | 3 mA, 200 periods | 0 | 0 | 1 | units | at most 1 | extracted | CI |
+| Supply-noise ripple rise | 3 mA, 30 mV at 5 MHz on VIN | 1.2 | 7.8 | 7.8 | mV | at most 30 | extracted | CI |
+
+The mean error is the magnitude of the mean of VOUT less VREF. With the synthesised controller on
+transistors in place of the co-simulation view, ss_hot at 3 mA gives 9.6 mV of ripple, a span of one unit
+and a mean error of 1.76 mV over the last 50 of 100 periods (gatelevel run).
+
+Outside the CI corners the ripple stays inside its 45 mV and the span inside one unit, but the 20 mV
+stretch row is missed in places (crossings run):
+
+- ff, 125 C, 1.32 V gives 21.0 mV, and 1.10 V gives 5.5 mV.
+- At ff_cold the load sweep gives 20.3, 34.3, 23.2 and 22.7 mV at 2.5, 2.75, 3.25 and 3.5 mA, against
+  16.6 mV at 3 mA in CI. At 2.75 mA the code moves by one unit.
+- The VIN sine at ff_cold started at three other clock phases gives a ripple rise of 5.3, 1.8 and 2.8 mV.
+
+## Transient response
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Droop | 2 to 4 mA in 1 ns | 22.5 | 25.5 | 46.7 | mV | at most 110 | extracted | CI |
+| Recovery into the ripple band | 2 to 4 mA in 1 ns | 0 | 66.5 | **240.8 (ss_cold)** | ns | at most 200, **missed at ss_cold** | extracted | CI |
+| Overshoot after the load step | 2 to 4 mA in 1 ns | 6.9 | 6.9 | 19.2 | mV | | extracted | CI |
+| Start-up settling, within 25 mV | EN rise, 3 mA, VOUT from 0 V | 326 | 445 | 445 | ns | at most 1000 | extracted | CI |
+| Start-up overshoot above VREF | EN rise, 3 mA, VOUT from 0 V | 67 | 121 | 174 | mV | | extracted | CI |
+
+Recovery at ss_cold misses because the full-rate climb after the step carries the code past the load, and
+the correction leaves a last dip outside the band. Overshoot has no row of its own yet. The start-up
+overshoot is largest at ff_cold (174 mV) and reaches 163 mV at ff, 125 C and 1.32 V and 182 mV with ff
+transistors and wcs passives at 1.32 V (crossings run).
+
+![VOUT and the number of units on after EN rises at 3 mA, tt](startup_tt.png)
+
+*Start-up at 3 mA and tt, from the startup run (`make startup`), with the comparator, trim array and
+power array extracted and the clock buffer schematic.*
+
+![VOUT about the 2 to 4 mA load step at tt](droop_tt.png)
+
+*The 2 to 4 mA load step at tt, from the droop run (`make droop`), with the comparator, trim array and
+power array extracted and the clock buffer schematic. The dashed line is the mean of VOUT over the 50
+periods before the step.*
+
+## Supply current and no load
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Quiescent current | tt, no load, clock running, settled state | | 67.1 | | uA | at most 200 at tt | extracted, controller as kit cells | CI |
+| No-load supply current | ff, 125 C, 1.32 V | | 390 | | uA | none outside tt | extracted, controller as kit cells | crossings |
+| No-load supply current | ff, 125 C, 1.10 V | | 239 | | uA | none outside tt | extracted, controller as kit cells | crossings |
+
+At tt the quiescent bench starts from the settled no-load state with every unit off and averages the
+supply current over the last 10 of its 15 periods. At ff and 125 C the no-load case does not park. The
+bleeder draws VOUT under VREF within the bench's window, the loop then dithers with up to two units on,
+and the drivers and the controller at 125 C draw the currents above. The quiescent row is set at tt only
+and gates nothing here, but the case is on the pending list. VOUT does not drift up at no load because the
+bleeder sinks more than the off array leaks, as the power array table shows.
+
+## Power array
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Array current, 16 units on | VIN 1.1 V, VOUT 0.9 V, -40 C | 6.76 | 7.45 | 8.33 | mA | at least 6.0 | extracted | CI |
+| Array current, 16 units on | VIN 1.1 V, VOUT 0.9 V, 125 C | 6.50 | 7.20 | 8.11 | mA | at least 6.0 | extracted | CI |
+| Bleeder current less off-array leakage | VOUT 0.9 V, -40 C | 6.4 | 7.9 | 10.6 | uA | at least 0 | extracted | CI |
+| Bleeder current less off-array leakage | VOUT 0.9 V, 125 C | 9.2 | 11.1 | 12.3 | uA | at least 0 | extracted | CI |
+
+The array rows run at 1.1 V and at both temperatures at every corner, so ss_cold and ss_hot give the same
+figures. At ff_cold and its own 1.32 V one unit carries 1.144 mA at -40 C and 1.110 mA at 125 C (CI run).
+At ff, 125 C the 16 units give 17.57 mA at 1.32 V and 8.11 mA at 1.10 V, with a bleeder margin of 12.3 and
+12.9 uA (crossings run).
+
+## Comparator and trim
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Offset before trim, sigma | 20 samples | 3.22 | 3.61 | 4.36 | mV | reported | extracted | CI |
+| Offset after trim, worst sample | 20 samples, trim searched at the corner | 0.38 | 0.63 | 0.63 | mV | at most 2 | extracted | CI |
+| Trim range beyond the offset, least margin | 20 samples | 2.5 | 7.5 | 10.5 | mV | at least 0 | extracted | CI |
+| Trim step | tt, 20 samples, code 0 to the full correcting code | 1.06 | 1.10 | 1.21 | mV | | extracted | trim-temperature |
+| Decision time | 1 mV overdrive, comparator alone | | | 0.790 (ss_cold) | ns | at most 0.8 | extracted | CI |
+| DEC settled before CKD | 1 mV overdrive, codes 0 and +-15 | 0.28 | 0.46 | 0.78 | ns | at least 0.2 | extracted | CI |
+| VREF kick at INP | VREF through 10 kohm | **1.42** | **1.77** | **2.15** | mV | at most 1, **missed at every corner** | extracted | CI |
+| CLK to CKD | comparator and controller inputs as load | 0.68 | 1.06 | 1.72 | ns | at most 1.9 | schematic | CI |
+
+The offset bench reads the trip point through TEST, so its rows carry the clock buffer and the TEST
+flip-flop as schematics. The trim-step row gives the mean and the spread over the samples at tt. It is the
+span from code 0 to the full code that corrects each sample, divided by 15. The comparator bench at
+ss_cold gives a span of 22.0 mV from code -15 to +15 (as recorded on the pending list), a step of 0.73 mV,
+which is under the 1.3 mV floor of the architecture's trim budget. The trim range still covers every
+sample. The untrimmed sigma is above the 4 mV of the architecture's comparator budget at ss_cold and
+ss_hot. The VREF kick misses because the kickback-cancel device returns its charge before the input pair
+draws its own. All three are on the pending list. At the crossings the kick is 1.74 to 2.26 mV.
+
+## Trimmed offset across temperature
+
+A part is trimmed once, at 25 C and 1.2 V. We ran the production search on the 20 mismatch samples of the
+offset bench at tt and then held each sample's kept code while the same sample (the same seed, so the same
+draw) ran at -40 C, 25 C and 125 C. The comparator and the trim array are extracted, and the clock buffer
+and the TEST flip-flop are schematics. The trip point at each temperature is read with two staircases, the
+second at 0.25 mV steps. At 25 C the held-code runs repeat the search's trimmed offset for every sample.
+The 2 mV of the offset row applies to a trim searched at the corner, so these figures gate nothing.
+
+| Temperature | Runs | Failed | Worst trip point | Mean | Sigma |
+|---|---|---|---|---|---|
+| -40 C | 20 | 0 | -1.875 mV (sample 16) | -0.075 mV | 0.805 mV |
+| 25 C | 20 | 0 | -0.625 mV (sample 11) | 0.000 mV | 0.329 mV |
+| 125 C | 20 | 0 | +4.625 mV (sample 16) | +0.375 mV | 1.405 mV |
+
+The search at 25 C kept codes from -5 to +8, with an untrimmed sigma of 3.61 mV and a worst trimmed offset
+of 0.625 mV, the figures of the CI run at tt. At 125 C one sample of 20 leaves the 2 mV band. Its trip
+point moves from -1.875 mV at -40 C through +0.125 mV at 25 C to +4.625 mV at 125 C, and every other
+sample stays within 1.875 mV at both ends of the range. At 125 C the coarse staircase of that sample
+places its trip point between +4 and +5 mV and the fine one between +4.5 and +4.75 mV.
+
+## Drawn blocks
+
+Each drawn block passes its own configuration with zero DRC errors and an LVS match (CI run).
+
+| Block | Area |
+|---|---|
+| comparator | 12,903 um2 |
+| offset_trim | 816.86 um2 |
+| power_array | 1,920.1 um2 |
+
+![Comparator layout](comparator_layout.png)
+
+*Comparator, from its Magic script.*
+
+![Trim array layout](offset_trim_layout.png)
+
+*Trim array, from its Magic script.*
+
+![Power array layout](power_array_layout.png)
+
+*Power array with its gate drivers and bleeder, from its Magic script.*
