@@ -3,7 +3,7 @@ SutureRail ripple with a 5 MHz sine on VIN at 3 mA
 .include ../spice/dldo_core.spice
 .include ../spice/ctrl_cosim.spice
 
-.param t_enable=1n t_disable=1 t_clock_stop=1 t_noise=1302n t_end=2402n
+.param t_enable=1n t_disable=1 t_clock_stop=1 t_noise=1002n t_end=2102n
 * The DC level is kept 30 mV inside the VIN range, so the sine stays within it.
 .param vin_level={min(max(vdd, 1.13), 1.29)}
 .csparam t_noise={t_noise}
@@ -13,7 +13,10 @@ SutureRail ripple with a 5 MHz sine on VIN at 3 mA
 * phases; the crossings start it a fraction of a period later for another set.
 .param vin_shift=0
 vsup vsupply 0 dc {vin_level} sin({vin_level} 30m 5meg {t_noise + vin_shift})
-vload load_set 0 3m
+* The load ramps up over 30 periods, slower than the K cadence adds units at
+* ss_hot, so the loop reaches 3 mA without a full-rate climb and settles about
+* 50 periods in; from a 3 mA step at VOUT = VREF it took 65 periods.
+vload load_set 0 pwl(0 0 300n 3m)
 .ic v(vout)=0.9
 
 .control

@@ -72,8 +72,11 @@ run is named, its result is in the README's results table.
      - Steady ripple at K = 3 moves in steps with I/u, so a model at VOUT = 0.9 V disagrees with the
        transistors by more than 20 % at many operating points.
      - medium
-     - The model runs at the transistor run's own operating point, with its noise off.
-     - model_agreement, once the loop model is built.
+     - The model runs at the transistor run's own operating point, with its noise off: u is scaled so that
+       the model's I/u equals the transistor run's mean units on, and the comparator's trip point is moved
+       so that the model's mean VOUT equals the transistor run's, since u falls with VOUT.
+     - model_agreement on the model bench at the four corners (one whole-circuit run at 3 mA a corner,
+       the load ramped up over 30 periods from VOUT at VREF, 200 steady periods).
    * - R10
      - d_cosim holds after alterparam and reset, so TEST stops updating in a trim search.
      - medium
@@ -124,8 +127,13 @@ run is named, its result is in the README's results table.
        positions of one parity and those units carry 17 % more on-time than the mean.
      - medium
      - Once per ring turn, head and tail advance by one extra unit on the same edge, keeping the arc length.
-     - The logic bench checks the move against the reference model; the stress-balance check with steady
-       odd-n loads waits for the loop model (pending list).
+       With the advance always where unit 0 left the arc, the units then in the arc lost a step every turn
+       and the loop model gave 12 to 15 % of imbalance, so the advance now falls where a marked unit
+       leaves, and the mark moves on by one unit at each advance (design failures, stress balance with a
+       fixed turn mark).
+     - The logic bench against the reference model; the loop model against both on a shared sequence of
+       4,000 decisions (pytest); stress_balance on the model bench at the four corners, over a 2000-cycle
+       profile that holds n at 3, 5 and 7 as well as at even codes.
    * - S4
      - A recovery that stops at the first crossing of the lower band edge misses overshoot and ringing
        after the step.
@@ -186,7 +194,10 @@ run is named, its result is in the README's results table.
      - medium
      - The power-array fault halves the switch in the slice that all 18 units share, in the schematic and
        the layout script alike.
-     - The faults check of ``signoff run`` (array_current at ss_hot falls to 5.22 mA in a trial run).
+     - The faults check of ``signoff run``: array_current at ss_hot falls to 5.22 mA with the power-array
+       fault (trial run). A second circuit fault adds a pair of starved stages to the CKD delay line, which
+       lengthens the loop delay that the model takes from its block run; ckd_late catches it at ss_hot
+       (2.13 ns against 1.9 ns, trial run), and the model's ripple moves (README).
    * - A6
      - The comparator and clock_buffer benches gated nothing.
      - high

@@ -184,9 +184,9 @@ def unit_spread(folder, header_text, netlist, vdd):
 
 # COMPARATOR
 
-STAIR_FIRST_MV = -10.0
+STAIR_FIRST_MV = -6.0
 STAIR_STEP_MV = 1.0
-STAIR_LEVELS = 21
+STAIR_LEVELS = 13
 CLOCK_START_NS = 2.0
 LEVEL_AT_NS = 5.5
 SAMPLE_AT_NS = 7.0
@@ -319,7 +319,7 @@ def cosim_view(folder):
 # first free edge and one main unit K edges later; VOUT then steps above VREF, so
 # the pair leaves on the next edge and the main unit K edges after that.
 HOLD_HIGH_NS = 51.0
-DELAY_STOP_NS = 95.0
+DELAY_STOP_NS = 86.0
 
 DELAY = """model block: loop delay
 .include {header}
