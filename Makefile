@@ -128,6 +128,9 @@ PLOT_STARTUP := python3 -m suturerail.plot startup $(STARTUP_RUN) doc/startup_tt
   --title "Start-up at 3 mA, tt, drawn blocks extracted"
 PLOT_DROOP := python3 -m suturerail.plot droop $(DROOP_RUN) doc/droop_tt.png \
   --title "Load step from 2 to 4 mA, tt, drawn blocks extracted"
+MODEL_RUNS := $(RUNS)/dldo/spec/model
+PLOT_RIPPLE := python3 -m suturerail.plot ripple_load $(MODEL_RUNS) doc/ripple_load.png \
+  --title "Steady ripple against load, loop model; circles: transistor runs at 3 mA"
 
 startup: all
 	signoff sim signoff/dldo.toml startup --corner tt
@@ -138,10 +141,12 @@ droop: all
 	$(PLOT_DROOP)
 
 # PLOTS
-# Redrawn from the run folders that make startup and make droop leave.
+# Redrawn from the run folders that make startup and make droop leave, and from
+# the model bench's folders of a whole signoff run.
 plots:
 	$(PLOT_STARTUP)
 	$(PLOT_DROOP)
+	$(PLOT_RIPPLE)
 
 test: all
 	python3 -m pytest -q tests

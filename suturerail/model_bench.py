@@ -1,7 +1,8 @@
+import json
 import os
 import resource
 import sys
-from dataclasses import replace
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +40,21 @@ def corner_of(parts, vdd):
         unit_rise=parts["unit_rise"], unit_vin_slope=parts["unit_vin_slope"], unit_spread=parts["unit_spread"],
         bleed_current=parts["bleed_current"], bleed_conductance=parts["bleed_conductance"],
         offset=parts["offset"], noise=parts["noise"])
+
+
+def save_corner(corner, path):
+    """The model's corner as JSON, for plots drawn from the run folder later."""
+    values = {name: value.tolist() if isinstance(value, np.ndarray) else value
+              for name, value in asdict(corner).items()}
+    Path(path).write_text(json.dumps(values, indent=1) + "\n")
+
+
+def load_corner(path):
+    try:
+        values = json.loads(Path(path).read_text())
+        return model.Corner(**values)
+    except (json.JSONDecodeError, TypeError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
 
 
 def ramped(load):
@@ -114,6 +130,7 @@ def main():
         parts = block_runs(folder, header, netlist, vdd)
         transistors = blocks.whole_circuit(folder, header, netlist, vdd)
         corner = corner_of(parts, vdd)
+        save_corner(corner, folder / "corner.json")
         results = {**agreement(corner, transistors), **loop_figures(corner),
                    **stress_figures(corner, parts["unit_sensitivity"])}
     except (ngspice.SimulationError, measure.MeasureError, OSError, ValueError) as failure:

@@ -2,7 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import loop, measure
+import re
+
+import numpy as np
+
+from . import loop, measure, model
 
 
 def pyplot():
@@ -48,7 +52,54 @@ def droop(folder, output, title):
     figure.savefig(output)
 
 
-PLOTS = {"startup": startup, "droop": droop}
+LOADS = np.arange(0.25e-3, 6.01e-3, 0.125e-3)
+SWEEP_PERIODS = 300
+
+
+def model_ripple(corner):
+    """Steady ripple and code span of the model at each load, noise off, from the preset code."""
+    ripple, span = [], []
+    for load in LOADS:
+        result = model.run(corner, model.RingController(), lambda t, load=load: np.full(np.shape(t), load),
+                           periods=SWEEP_PERIODS, start_code=model.preset_code(corner, load))
+        figures = model.steady(result)
+        ripple.append(figures["ripple"])
+        span.append(figures["span"])
+    return np.array(ripple), np.array(span)
+
+
+def printed(folder, name):
+    found = re.findall(rf"^{name} = ({loop.NUMBER})$", (folder / "command.log").read_text(), flags=re.M)
+    if not found:
+        raise measure.MeasureError(f"{folder / 'command.log'} prints no {name}")
+    return float(found[-1])
+
+
+def ripple_load(folder, output, title):
+    """Model ripple against load at each corner run under folder, with the transistor run's 3 mA point."""
+    from .model_bench import load_corner
+    corners = sorted(path for path in folder.iterdir() if (path / "corner.json").is_file())
+    if not corners:
+        raise measure.MeasureError(f"no model runs under {folder}")
+    figure, axis = pyplot().subplots(figsize=(7, 3.4), dpi=110)
+    for index, path in enumerate(corners):
+        ripple, span = model_ripple(load_corner(path / "corner.json"))
+        color = f"C{index}"
+        axis.plot(LOADS * 1e3, ripple * 1e3, linewidth=0.9, color=color, label=f"{path.name}, model")
+        wide = span > 1
+        axis.plot(LOADS[wide] * 1e3, ripple[wide] * 1e3, "x", color=color)
+        axis.plot(3.0, printed(path, "transistor_ripple_mv"), "o", color=color, markerfacecolor="none")
+    axis.axhline(45, color="grey", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("load (mA)")
+    axis.set_ylabel("steady ripple (mV)")
+    axis.set_title(title, fontsize=10)
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+PLOTS = {"startup": startup, "droop": droop, "ripple_load": ripple_load}
 
 
 def main(argv=None):
