@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 
 CELLS := comparator offset_trim power_array clock_buffer
 
-.PHONY: all netlists controller layout merged logic test startup gatelevel crossings clean
+.PHONY: all netlists controller layout merged logic flow test startup gatelevel crossings clean
 
 all: netlists controller layout merged
 
@@ -72,6 +72,11 @@ controller: $(CTRL)/ring_controller.v $(CTRL)/ctrl_gates.spice \
 
 logic: $(CTRL)/logic_rtl.vvp
 	vvp -n $<
+
+# The stock OpenROAD flow from the RTL, then the routed netlist in OpenSTA at
+# the slow and fast Liberty corners.
+flow:
+	flow/ctrl_flow.sh
 
 # The zero-delay kit models would put the delayed state clock on the CKD
 # edge itself, so the gate-level run takes typical delays from SDF.

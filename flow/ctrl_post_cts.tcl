@@ -1,0 +1,5 @@
+# REPAIR AFTER THE TREE STAGE
+set ::clock_tree_built 1
+read_sdc $::env(CTRL_SDC)
+repair_timing_helper
+detailed_placement

@@ -1,0 +1,2 @@
+set measured(fast,setup) -0.038085
+set measured(fast,hold

@@ -1,0 +1,5 @@
+set measured(fast,setup) -0.038085
+set measured(fast,hold) n/a
+set measured(fast,select) -0.038085
+set measured(fast,slew) 2
+set measured(fast,capacitance) 0

@@ -1,0 +1,12 @@
+set measured(slow,setup) -0.357861
+set measured(slow,hold) 0.229218
+set measured(slow,select) -0.092957
+set measured(slow,dither) 1.157861
+set measured(slow,main) 2.329643
+set measured(slow,gates) 6
+set measured(slow,cells) 656
+set measured(slow,area) 8963.136
+set measured(slow,violations) 0
+set measured(slow,slew) 0
+set measured(slow,capacitance) 1
+set measured(slow,fanout) 8

@@ -1,0 +1,6 @@
+create_clock -name ck -period 10 [get_ports CK]
+set_input_transition 0.1 [get_ports IN]
+set_input_delay -max 3.0 -clock ck [get_ports IN]
+set_input_delay -min 1.0 -clock ck [get_ports IN]
+set_output_delay 0 -clock ck [get_ports OUT]
+set_load 0.01 [get_ports OUT]

@@ -223,6 +223,56 @@ sampling DEC with EN low.
 | TRIM[4:0] | input | signed trim code s = +TRIM[3:0] with TRIM[4] high, -TRIM[3:0] with TRIM[4] low; the trip point rises with s |
 | TEST | output | comparator decision registered at CKD |
 
+### Stock flow
+
+`make flow` runs the controller through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+ihp-sg13g2, under `$FLOW_HOME`) from the RTL to the routed and filled layout, with all its files in
+build/flow. Synthesis is the flow's own Yosys run on rtl/ring_controller.sv through its slang frontend, not
+the project's netlist. The flow reads flow/ctrl.sdc unchanged and repairs against the kit's slow and fast
+Liberty views at once. The script then reads the routed database with the flow's extracted parasitics in
+OpenSTA, once with slow_1p08V_125C and once with fast_1p32V_m40C, each time with the same SDC, and runs the
+detailed router's DRC check on the final layout. A second corner in the same session timed the cells with
+the first corner's pin capacitances, which is why each corner has a session of its own. The script exits
+non-zero when a step fails, a figure is missing, the delay cell is not between CKD and every gate cell in
+the routed netlist, or a cell has an open supply pin.
+
+The flow's own levers are set as follows:
+
+- The delay cell (state_delay), the state buffer, the arc buffers, the state select buffer and the last
+  gates are dont_touch from the floorplan on, so that remove_buffers and the repair keep them. Their supply
+  pins are joined first, because global_connect skips a dont_touch instance.
+- At the floorplan the RTL's dither buffer is replaced by one level of buf_8 leaves driven by the decision
+  register, the state select buffer drives one level of buf_8 leaves, and the state buffer is a buf_8. The
+  repair alone chained two or three buffers on these nets to meet the kit's fanout limit of 8. The loop
+  benches and the gate-level runs keep the project's own netlist, which has none of these changes.
+- The clock tree builder skips CKD, so that the dither pair's budget still counts from the port. It then
+  finds no other clock net, and the clock network stays as the RTL builds it: the delay cell, the state
+  buffer and six gate cells of at most eight flip-flops each.
+- The ports are not buffered. The routing tracks follow the cell grid (0.48 um by 0.42 um on Metal1 to
+  Metal5) with a global-route layer adjustment of 0.3, and the fill has no decap cells. Timing is repaired
+  again after the tree stage with the SDC read anew, and hold to a 0.05 ns margin.
+
+| Routed controller, `make flow` | slow_1p08V_125C | fast_1p32V_m40C | Limit |
+|---|---|---|---|
+| setup slack, worst path | -0.158 ns | -0.033 ns | not negative |
+| hold slack | 0.299 ns | 0.113 ns | not negative |
+| select path into the state registers and gate enables, slack | -0.111 ns | -0.033 ns | not negative |
+| CKD to ON, dither pair | 0.958 ns | | 0.8 ns at slow |
+| CKD to ON, main code | 2.130 ns | | 2.0 ns at slow |
+| detailed-route DRC violations | 0 | | 0 |
+
+The routed controller has 652 cells and 8,744 um2 of them without the fill, no slew or capacitance
+violation at either corner, and at most 8 loads on a net. Hold and routing meet their rows. Setup does not,
+and the row stands on the pending list. The dither pair is limited by the RTL's own stages (the decision
+register, one leaf buffer, the o21ai_1 and the nand2_2 into 32 fF), and the main code and the select path
+share the state clock lag, so the flow balances them but cannot close both. The ten attempts are recorded
+with the design failures (setup slack of the controller after the stock flow).
+
+The run above took 215 CPU seconds (200.7 s user and 14.6 s system, `/usr/bin/time` of `make -s flow`) and
+3.5 minutes on one core while other jobs shared the machine. Detailed routing took 130 s of it and global
+routing with its repair 29 s. The flow bench run alone through `signoff sim signoff/dldo.toml flow --corner
+tt` gave the same figures in 196 CPU seconds. No whole `signoff run` with this bench has been made yet.
+
 ## Use
 
 The project needs `signoff`, the project's sign-off command, on the PATH, with ngspice, xschem, Icarus
@@ -235,10 +285,14 @@ writes `doc/startup_tt.png` (VOUT and the number of units on):
 
     make startup
 
-The tests (pytest of the measurements, the trim procedure, the controller netlist converter and the finger
-merge, and the controller's self-checking Icarus bench):
+The tests (pytest of the measurements, the trim procedure, the controller netlist converter, the finger
+merge and the flow's figures, and the controller's self-checking Icarus bench):
 
     make test
+
+The controller through the stock OpenROAD flow, with its figures (about 4 CPU minutes):
+
+    make flow
 
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test`, runs `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`.
@@ -256,7 +310,7 @@ minutes) and `make gatelevel` (about 36 CPU minutes on one thread).
 | rtl/ | ring controller SystemVerilog |
 | tb/ | controller benches and reference model for Icarus |
 | benches/ | ngspice decks, one a bench, and the shared loop fixture |
-| flow/ | controller synthesis, timing repair, STA, the netlist converter and the finger merge of the drawn blocks |
+| flow/ | controller synthesis, timing repair, STA, the stock OpenROAD flow's configuration, hooks and script, the netlist converter and the finger merge of the drawn blocks |
 | suturerail/ | measurements of the loop benches, the production trim procedure, plots |
 | signoff/ | configuration, the locked limits copy, pending list; crossings/ holds the corners that `make crossings` adds |
 | tests/ | pytest, with tests/cases, tests/fixtures and tests/faults |
