@@ -271,7 +271,8 @@ with the design failures (setup slack of the controller after the stock flow).
 The run above took 215 CPU seconds (200.7 s user and 14.6 s system, `/usr/bin/time` of `make -s flow`) and
 3.5 minutes on one core while other jobs shared the machine. Detailed routing took 130 s of it and global
 routing with its repair 29 s. The flow bench run alone through `signoff sim signoff/dldo.toml flow --corner
-tt` gave the same figures in 196 CPU seconds. No whole `signoff run` with this bench has been made yet.
+tt` gave the same figures in 196 CPU seconds, and again in a clean clone after `make all` in 239 CPU
+seconds. No whole `signoff run` with this bench has been made yet.
 
 ## Use
 
