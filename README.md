@@ -253,32 +253,31 @@ The flow's own levers are set as follows:
   benches and the gate-level runs keep the project's own netlist, which has none of these changes.
 - The clock tree builder skips CKD, so that the dither pair's budget still counts from the port. It then
   finds no other clock net, and the clock network stays as the RTL builds it: the delay cell, the state
-  buffer and six gate cells of at most eight flip-flops each.
+  buffer and seven gate cells of at most eight flip-flops each.
 - The ports are not buffered. The routing tracks follow the cell grid (0.48 um by 0.42 um on Metal1 to
   Metal5) with a global-route layer adjustment of 0.3, and the fill has no decap cells. Timing is repaired
   again after the tree stage with the SDC read anew, and hold to a 0.05 ns margin.
 
 | Routed controller, `make flow` | slow_1p08V_125C | fast_1p32V_m40C | Limit |
 |---|---|---|---|
-| setup slack, worst path | -0.158 ns | -0.033 ns | not negative |
-| hold slack | 0.299 ns | 0.113 ns | not negative |
-| select path into the state registers and gate enables, slack | -0.111 ns | -0.033 ns | not negative |
-| CKD to ON, dither pair | 0.958 ns | | 0.8 ns at slow |
-| CKD to ON, main code | 2.130 ns | | 2.0 ns at slow |
+| setup slack, worst path | -0.185 ns | -0.061 ns | not negative |
+| hold slack | 0.265 ns | 0.099 ns | not negative |
+| select path into the state registers and gate enables, slack | -0.150 ns | | not negative |
+| CKD to ON, dither pair | 0.985 ns | | 0.8 ns at slow |
+| CKD to ON, main code | 2.171 ns | | 2.0 ns at slow |
 | detailed-route DRC violations | 0 | | 0 |
 
-The routed controller has 652 cells and 8,744 um2 of them without the fill, no slew or capacitance
-violation at either corner, and at most 8 loads on a net. Hold and routing meet their rows. Setup does not,
+These figures come from `make flow` on the RTL with the moving turn mark (229.7 s user and 14.1 s system).
+The routed controller has 946 cells and 11,935 um2 of them without the fill, and no slew or capacitance
+violation at either corner; one net has 9 loads. Before the turn mark was added the same flow gave -0.158
+ns of setup slack with 652 cells, the best figure of its ten attempts. Hold and routing meet their rows. Setup does not,
 and the row stands on the pending list. The dither pair is limited by the RTL's own stages (the decision
 register, one leaf buffer, the o21ai_1 and the nand2_2 into 32 fF), and the main code and the select path
 share the state clock lag, so the flow balances them but cannot close both. The ten attempts are recorded
 with the design failures (setup slack of the controller after the stock flow).
 
-The run above took 215 CPU seconds (200.7 s user and 14.6 s system, `/usr/bin/time` of `make -s flow`) and
-3.5 minutes on one core while other jobs shared the machine. Detailed routing took 130 s of it and global
-routing with its repair 29 s. The flow bench run alone through `signoff sim signoff/dldo.toml flow --corner
-tt` gave the same figures in 196 CPU seconds, and again in a clean clone after `make all` in 239 CPU
-seconds. No whole `signoff run` with this bench has been made yet.
+Before the turn mark, the flow took 215 CPU seconds (`/usr/bin/time` of `make -s flow`), of which detailed
+routing took 130 s and global routing with its repair 29 s; with the mark it took 244 CPU seconds.
 
 ## Use
 

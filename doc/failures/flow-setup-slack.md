@@ -26,4 +26,6 @@ Attempt 9 is the flow as committed. At the fast corner it gives -0.033 ns of set
 - The main code and the select path share the state clock lag, so any change to the lag moves one by as much as the other (attempts 4, 5 and 9). In attempt 9 the select path needs the state clock at least 1.07 ns after CKD with the clock derated early (register, select buffer, leaf, multiplexer and setup), and the main code needs it at most 0.98 ns after CKD with the clock derated late (register, leaf, o21ai_1 and nand2_2 take 1.02 ns of the 2.0 ns). The derate alone makes the late lag 0.13 ns longer than the early one. No lag meets both, so the two were balanced at -0.10 to -0.13 ns.
 - Repair margin and placement density only moved the figures by run-to-run scatter of about 0.03 ns (attempts 6 and 7).
 
+With the moving turn mark in the RTL (five more flip-flops and their next-state logic, a seventh gate cell), the committed flow gives -0.185 ns at slow and -0.061 ns at fast, hold 0.265 and 0.099 ns, no routing violation, the dither pair 0.985 ns, the main code 2.171 ns and the select path -0.150 ns, with 946 cells.
+
 Closing setup needs a change in the RTL, which would also move every loop figure. The candidates are the faster last stage that the design review lists (a stronger output gate, p's Q_N into two buffers that each drive half the multiplexers) and fewer loads on the decision register.
