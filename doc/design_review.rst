@@ -173,9 +173,11 @@ run is named, its result is in the README's results table.
        a 32 fF ON load and the derate in the SDC. The kept flip-flops also remove the 10 to 200 ps pulses
        that the decoded kept term put on units that leave or stay; the gate-level run at ss_hot shows no
        pulse under 1 ns across half the supply on any unit input.
-     - OpenSTA of the synthesised netlist at the slow and fast Liberty corners (make controller). The
-       dither and main-code budgets and the select path still miss; three attempts are recorded with the
-       design failures and the misses stand on the pending list.
+     - OpenSTA of the synthesised netlist at the slow and fast Liberty corners (make controller), and the
+       flow bench: the stock OpenROAD flow with the delay cell kept through it, timed on the routed
+       parasitics at both Liberty corners (flow_setup, flow_hold, flow_routed). Hold and routing are met.
+       Setup misses (-0.185 ns with the moving turn mark, -0.158 ns before it); ten attempts on the flow's
+       levers are recorded with the design failures and the row stands on the pending list.
    * - A4
      - CI would pass 120 minutes on a two-core machine once the model and the extracted blocks come in.
      - high

@@ -150,6 +150,58 @@ and a span of 2. Pulses that stay on one side of half the supply are not counted
 integration stopped on a time step too small at 786 ns (also with a looser vntol) and at 466 ns with a
 1 Tohm shunt on every node, and the default solver had not finished after 120 CPU minutes.
 
+### Loop model
+
+The loop model (`suturerail/model.py`) runs the controller of the RTL, with K, the 2K rule, its take-back,
+the dither pair, n held at 0 and 16 and the once-per-turn advance at the moving mark, against the plant
+
+    C dV/dt = sum over units on of u_i(V, VIN) - I_load - (I_bleed + G_bleed (V - VREF))
+    u_i = s_i u(V) + du/dVIN (VIN - VIN0) - dI_i
+
+on a fixed sub-step of 0.1 ns. The comparator decides DEC = V < VREF + V_trip + v_n at the sampling
+instant after each CLK rise. At the dither delay the pair follows the new decision with the old stored
+state, and at the main delay the whole new on-set (new n, new tail, turn advance) reaches the unit gates; a
+unit's current ramps over its rise time after its gate switches. The controller matches the logic bench's
+reference model and the RTL on every period of a shared sequence of 4,000 decisions (pytest, Icarus). The
+published controller, a bidirectional shift register with K = 1, no 2K rule and the pair on units 16 and
+17, runs on the same plant for comparison.
+
+The model bench (`python3 -m suturerail.model_bench`, a command bench with the four analog cells) takes
+every parameter from block runs at the corner, through the corner's header and netlist, so each CI corner
+has its own model:
+
+| Parameter | Block run |
+|---|---|
+| u(V) and du/dVIN, one unit | power array, DC sweep of VOUT from 0.6 to 1.1 V and of VIN by 20 mV either side |
+| s_i, the spread of the 18 units | power array with the kit's mismatch sections, fixed seed, each unit alone at 0.9 V |
+| I_bleed, G_bleed | power array with every unit off |
+| dI/dVth for NBTI | power array, the unit gate raised 20 mV above ground |
+| C | the 1 nF cap_cmim at the corner plus the off array, AC at 1 MHz |
+| V_trip | comparator, trim array and clock buffer at the loop's trim code, VOUT staircase of 1 mV steps |
+| noise v_n | .noise of the comparator's input pair over the integration time of the same run, an estimate, since ngspice has no periodic noise analysis |
+| sampling instant | CLK to CKC in the same run |
+| dither and main delays, unit rise | the core with the co-simulation view and VOUT held 10 mV either side of VREF, CLK to the unit gates for the pair and a main unit, both ways |
+
+The bench then runs the whole circuit once at 3 mA from VOUT preset at VREF, with the load ramped up over
+30 periods so that the loop reaches it without a full-rate climb, for 250 periods, and takes its steady
+ripple over the last 200. Steady ripple at K = 3 moves in steps with I/u, so for model_agreement the model
+runs at that run's own operating point with its noise off: u is scaled so that the model's I/u equals the
+run's mean units on, and the trip point is moved so that the model's mean VOUT equals the run's, since u
+falls with VOUT. The model's own figures (ripple, droop, recovery) use the block parameters as they are,
+with the noise on and a fixed seed.
+
+stress_balance is the largest departure of a unit's on-time fraction from the mean, in percent, over a
+2000-cycle profile: 250 periods each at loads that hold n at 3, 5 and 7 and at 2, 4 and 6, then 2 and 4 mA
+in turn every 50 periods. The activity factor is measured by `suturerail/activity.py` from the model's
+per-period on-sets. nbti_growth_pct is the growth of the largest steady ripple over loads of 2.6 to 3.4 mA
+once each unit's threshold has shifted by 30 mV times its activity factor to the power 1/6, the power law
+of "Reliability Enhanced On-Chip Digital LDO with Limit Cycle Oscillation Mitigation", Section II.C. The
+kit carries no NBTI fit, so the 30 mV end-of-life shift of a unit on all the time is an assumption; the
+ballast resistor carries most of the unit's drop, so a unit loses only about 0.13 to 0.15 mA per volt of
+shift (array block run).
+
+@@MODEL_RESULTS@@
+
 ### CPU time
 
 The clean-clone run of `.ci/run` took 152.6 CPU minutes (9,089 s user and 67 s system) and 21.4 minutes on
