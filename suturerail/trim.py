@@ -159,7 +159,7 @@ def search(decide, trip):
 
 # BENCH
 
-DECK = """offset trim search
+CIRCUIT = """offset trim search
 .include {header}
 .include {netlist}
 .include {stdcells}
@@ -183,7 +183,9 @@ XCMP VIN 0 CKC INP INN DEC DECB XP XN comparator
 {trim_sources}
 XTRIM VIN 0 XP XN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 offset_trim
 XREG TEST TESTB CKD DEC VIN VIN 0 sg13g2_dfrbp_1
+"""
 
+BATCH = """
 .control
 set num_threads=1
 tran 0.5n {stop}n
@@ -191,6 +193,8 @@ wrdata {trace} v(test)
 .endc
 .end
 """
+
+TRIM_BITS = (4, 3, 2, 1, 0)
 
 
 class Bench:
@@ -201,8 +205,19 @@ class Bench:
         self.runs = 0
         self.decided = {}
         self.trips = {}
+        self.session = None
         self.folder.mkdir(parents=True, exist_ok=True)
         ngspice.write_spiceinit(self.folder)
+
+    def _circuit(self, code, pwl):
+        trim_sources = "\n".join(
+            f"VT{bit} T{bit}S 0 {self._pin(value)}\nRT{bit} T{bit}S TRIM{bit} 1k"
+            for bit, value in zip(TRIM_BITS, pins(code)))
+        return CIRCUIT.format(header=self.header, netlist=self.netlist, stdcells=self.stdcells, vref=VREF,
+                              clock_start=CLOCK_START_NS, period=PERIOD_NS, pwl=pwl, trim_sources=trim_sources)
+
+    def _pin(self, value):
+        return f"{value * self.vdd:.4f}"
 
     def _run(self, code, levels_mv):
         """One transient at one code; level j sets the decision read j periods after the warm-up."""
@@ -215,28 +230,53 @@ class Bench:
             points += [(at, levels_mv[j - 1]), (at + 0.1, levels_mv[j])]
         pwl = " ".join(f"{at:.3f}n {VREF + level * 1e-3:.7f}" for at, level in points)
         samples = [CLOCK_START_NS + (WARM_PERIODS + j) * PERIOD_NS + SAMPLE_AT_NS for j in range(len(levels_mv))]
-
-        trim_sources = "\n".join(
-            f"VT{bit} T{bit}S 0 {value * self.vdd:.4f}\nRT{bit} T{bit}S TRIM{bit} 1k"
-            for bit, value in zip((4, 3, 2, 1, 0), pins(code)))
+        stop = f"{samples[-1] + 0.5:.3f}"
         trace = self.folder / f"{name}.txt"
         trace.unlink(missing_ok=True)
-        deck = DECK.format(header=self.header, netlist=self.netlist, stdcells=self.stdcells, vref=VREF,
-                           clock_start=CLOCK_START_NS, period=PERIOD_NS, pwl=pwl, trim_sources=trim_sources,
-                           stop=f"{samples[-1] + 0.5:.3f}", trace=trace.name)
-        # A run that stalls on a short timestep at a clock edge is tried again with a finer
-        # maximum step, then with a smaller gmin, then with a finer step and a tighter reltol,
-        # which cleared two ff_cold stalls at VIN that the other retries did not.
+        first = 0
+        try:
+            return self._piped(code, pwl, samples, stop, trace)
+        except ngspice.Stall as failure:
+            first = 1
+            self._give_up(name, failure)
+        except (SimulationError, TraceError) as failure:
+            self._give_up(name, failure)
+
+        # A session run that stalled was the plain attempt, so the batch runs go on with the
+        # retries. A run that stalls on a short timestep at a clock edge is tried again with a
+        # finer maximum step, then with a smaller gmin, then with a finer step and a tighter
+        # reltol, which cleared two ff_cold stalls at VIN that the other retries did not.
+        deck = self._circuit(code, pwl) + BATCH.format(stop=stop, trace=trace.name)
         attempts = (deck, deck.replace("tran 0.5n", "tran 0.1n"), deck.replace(".control", ".option gmin=1e-15\n.control"),
                     deck.replace("tran 0.5n", "tran 0.1n").replace(".control", ".option reltol=1e-4\n.control"))
-        for text_of_deck in attempts:
+        for text_of_deck in attempts[first:]:
             (self.folder / f"{name}.sp").write_text(text_of_deck)
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-            (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
+            with open(self.folder / f"{name}.log", "a") as log:
+                log.write(done.stdout + done.stderr)
             if not ngspice.failed(done.returncode, done.stdout + done.stderr):
                 return parse_trace(trace, samples, self.vdd)
             trace.unlink(missing_ok=True)
-        raise SimulationError(f"ngspice failed in {name} (code {code}); see {name}.log")
+        raise SimulationError(f"ngspice failed in {name} (code {code}); see {name}.log and session.log")
+
+    def _give_up(self, name, failure):
+        self.close()
+        (self.folder / f"{name}.log").write_text(f"session: {failure}\n")
+        (self.folder / f"{name}.txt").unlink(missing_ok=True)
+
+    def _piped(self, code, pwl, samples, stop, trace):
+        """The run in this sample's ngspice session, which loads the kit and the cells once."""
+        if self.session is None:
+            self.session = ngspice.Session(self.folder, "session", self._circuit(0, f"0.000n {VREF:.7f}") + ".end\n")
+        alters = [f"alter vt{bit} = {self._pin(value)}" for bit, value in zip(TRIM_BITS, pins(code))]
+        self.session.command(alters + [f"alter @vout[pwl] = [ {pwl} ]", f"tran 0.5n {stop}n",
+                                       f"wrdata {trace.name} v(test)", "destroy all"])
+        return parse_trace(trace, samples, self.vdd)
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
 
     def decide(self, code):
         decisions = self._run(code, [0.0] * DECIDE_PERIODS)
@@ -345,13 +385,15 @@ def main():
     env = environment()
     bench = Bench(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]),
                   ngspice.stdcells())
-    if env.get("TRIM_CODES"):
-        return held(bench, env["TRIM_CODES"], int(env.get("SIGNOFF_SEED", "0")))
     try:
+        if env.get("TRIM_CODES"):
+            return held(bench, env["TRIM_CODES"], int(env.get("SIGNOFF_SEED", "0")))
         result = search(bench.decide, bench.trip)
     except (SimulationError, TraceError) as failure:
         print(f"trim: {failure}", file=sys.stderr)
         return 1
+    finally:
+        bench.close()
 
     print(f"untrimmed_mv = {result.untrimmed_mv:.3f}")
     print(f"trimmed_mv = {result.trimmed_mv:.3f}")

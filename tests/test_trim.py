@@ -133,6 +133,84 @@ def test_a_missing_or_garbled_trace_fails(name):
         trim.parse_trace(CASES / name, SAMPLES, VDD)
 
 
+# SESSION
+
+class Recorder:
+    """A session that writes a TEST trace for every tran it is sent."""
+
+    def __init__(self, folder, decisions):
+        self.folder, self.decisions, self.commands, self.closed = folder, decisions, [], False
+
+    def command(self, lines):
+        self.commands += lines
+        for line in lines:
+            if line.startswith("wrdata"):
+                stop = 19.5 + 10 * (len(self.decisions) - 1)
+                rows = [(0.1 * k, self.level(0.1 * k)) for k in range(int(10 * stop) + 1)]
+                (self.folder / line.split()[1]).write_text("".join(f" {at * 1e-9:.8e}  {value:.8e}\n"
+                                                                   for at, value in rows))
+        return ""
+
+    def level(self, at):
+        index = int((at - 17.2) // 10)
+        return VDD * self.decisions[index] if 0 <= index < len(self.decisions) else 0.0
+
+    def close(self):
+        self.closed = True
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim.ngspice, "write_spiceinit", lambda folder: None)
+    return trim.Bench(tmp_path, "header.spice", "cells.spice", VDD, "cells.spice")
+
+
+def test_a_session_run_alters_the_pins_and_the_staircase(bench, tmp_path):
+    session = bench.session = Recorder(tmp_path, [1, 1, 0, 0])
+    assert bench._run(-3, [-0.5, -0.25, 0.0, 0.25]) == [1, 1, 0, 0]
+    assert session.commands[:5] == ["alter vt4 = 0.0000", "alter vt3 = 0.0000", "alter vt2 = 0.0000",
+                                    "alter vt1 = 1.2000", "alter vt0 = 1.2000"]
+    assert session.commands[5] == ("alter @vout[pwl] = [ 0.000n 0.8995000 17.500n 0.8995000 17.600n 0.8997500 "
+                                   "27.500n 0.8997500 27.600n 0.9000000 37.500n 0.9000000 37.600n 0.9002500 ]")
+    assert "tran 0.5n 49.500n" in session.commands and not session.closed
+
+
+class Broken:
+    def __init__(self, failure):
+        self.failure, self.closed = failure, False
+
+    def command(self, lines):
+        if self.failure:
+            raise self.failure
+        return ""                      # and writes no trace
+
+    def close(self):
+        self.closed = True
+
+
+@pytest.mark.parametrize("failure, plain", [
+    (trim.SimulationError("ngspice session ended without an answer"), True),
+    (trim.ngspice.Stall("ngspice reported 'timestep too small'"), False),
+    (None, True),
+])
+def test_a_failed_session_run_goes_on_in_batch_with_the_retries(bench, monkeypatch, failure, plain):
+    session = bench.session = Broken(failure)
+    decks = []
+
+    def failing(command, cwd, capture_output, text):
+        decks.append((Path(cwd) / command[-1]).read_text())
+        return trim.subprocess.CompletedProcess(command, 0, "doAnalyses: TRAN:  Timestep too small\n", "")
+
+    monkeypatch.setattr(trim.subprocess, "run", failing)
+    with pytest.raises(trim.SimulationError):
+        bench._run(0, [0.0, 0.25])
+    assert session.closed and bench.session is None
+    retries = decks[1:] if plain else decks
+    assert len(decks) == (4 if plain else 3)
+    assert not plain or ("tran 0.5n 29.500n" in decks[0] and ".option" not in decks[0])
+    assert "tran 0.1n" in retries[0] and ".option gmin=1e-15" in retries[1] and ".option reltol=1e-4" in retries[2]
+
+
 # ENTRY
 
 def test_main_without_the_signoff_environment_fails(monkeypatch):

@@ -169,7 +169,7 @@ below, is its CPU time to within the load of the machine.
 | vin_noise (240 periods) | 4 corners | 23.8 min | 387 s, ff_cold |
 | droop (215 periods) | 4 corners | 21.1 min | 336 s, ss_cold |
 | load (165 periods) | 4 corners | 17.1 min | 275 s, ss_cold |
-| offset (trim search, 20 samples) | 80 | 37.8 min | 38 s |
+| offset (trim search, 20 samples), see below | 80 | 37.8 min, about 33 min projected | 38 s |
 | comparator | 4 corners | 10.8 min | 175 s |
 | iq (gate-level controller, 15 periods) | 1 | 6.4 min | 382 s |
 | enable, clock_buffer, array | 21 | 1.5 min | 46 s |
@@ -179,6 +179,16 @@ below, is its CPU time to within the load of the machine.
 The cost of a period fell by merging the parallel fingers of the drawn blocks into one instance each
 (189 transistors in place of 376), which halved the first 300 ns of the startup bench at tt (44.9 s in
 place of 85.7 s), and by shorter windows that keep the 200 cycles of the ripple row.
+
+The trim search now runs every simulation of a sample in one ngspice process, which loads the kit's models
+and the cells once and changes the trim pins and the VOUT staircase with alter between transients. The
+clean-clone run above predates it, and CI has not been rerun since. We ran the offset bench at tt (20
+samples, `signoff sim ... --corner tt -j 1`) with the old and the new search side by side on this 8-core
+machine, at a load average near 9.5 from other work. The cpu_s that the samples print summed to 600.2 s
+with one process a transient and 525.9 s with one process a sample (12% less), which puts the four corners
+at about 33 CPU minutes. Every sample kept its code, trimmed_mv, untrimmed_mv, trim_margin_mv and step_mv,
+at tt and at ss_cold, and every TEST trace matched the old one bit for bit. Ending a staircase early did
+not keep the figures (design failures, staircases ended early).
 
 ## Controller
 
