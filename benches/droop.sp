@@ -25,4 +25,8 @@ set wr_vecnames
 wrdata loop.txt vout
 .endc
 .option interp
+* With the moving turn mark the run at ss_hot stopped on a time step too small
+* 810 ns after the step with the kit's default gmin; 1e-15 ran through with the
+* same droop and recovery (44.2 mV, 165.9 ns).
+.option gmin=1e-15
 .end

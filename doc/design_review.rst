@@ -76,7 +76,7 @@ run is named, its result is in the README's results table.
        the model's I/u equals the transistor run's mean units on, and the comparator's trip point is moved
        so that the model's mean VOUT equals the transistor run's, since u falls with VOUT.
      - model_agreement on the model bench at the four corners (one whole-circuit run at 3 mA a corner,
-       the load ramped up over 30 periods from VOUT at VREF, 200 steady periods).
+       the load ramped up over 30 periods from VOUT at VREF, 150 steady periods).
    * - R10
      - d_cosim holds after alterparam and reset, so TEST stops updating in a trim search.
      - medium

@@ -417,10 +417,12 @@ def gate_delays(time, on, clk, current, vdd, hold_high):
 
 # The load ramps up over the first periods, slower than the K cadence adds units
 # at the weakest corner, so the loop reaches 3 mA without a full-rate climb and
-# its overshoot; from a step the code settled only after 65 periods at ss_hot.
-WHOLE_PERIODS = 250
+# its overshoot, and has settled 50 periods in; from a step the code settled
+# only after 65 periods at ss_hot. The model and the transistors are compared
+# over the same 150 steady periods, to keep the bench inside CI's CPU budget.
+WHOLE_PERIODS = 200
 RAMP_PERIODS = 30
-STEADY_PERIODS = 200
+STEADY_PERIODS = 150
 
 WHOLE = """model whole circuit at 3 mA from VOUT at VREF, the load ramped up
 .include {header}

@@ -183,8 +183,8 @@ has its own model:
 | dither and main delays, unit rise | the core with the co-simulation view and VOUT held 10 mV either side of VREF, CLK to the unit gates for the pair and a main unit, both ways |
 
 The bench then runs the whole circuit once at 3 mA from VOUT preset at VREF, with the load ramped up over
-30 periods so that the loop reaches it without a full-rate climb, for 250 periods, and takes its steady
-ripple over the last 200. Steady ripple at K = 3 moves in steps with I/u, so for model_agreement the model
+30 periods so that the loop reaches it without a full-rate climb, for 200 periods, and takes its steady
+ripple over the last 150, where the code has settled at every corner (from period 50 on at ss_hot). Steady ripple at K = 3 moves in steps with I/u, so for model_agreement the model
 runs at that run's own operating point with its noise off: u is scaled so that the model's I/u equals the
 run's mean units on, and the trip point is moved so that the model's mean VOUT equals the run's, since u
 falls with VOUT. The model's own figures (ripple, droop, recovery) use the block parameters as they are,
