@@ -29,48 +29,58 @@ through d_cosim or as a synthesised netlist of sg13g2_stdcell cells on transisto
 ## Results
 
 All figures below come from one clean-clone run of `.ci/run` (`signoff run` whole on each configuration)
-of this design, commit 2c78d74; clean-clone runs at commits 8ad28ef and e27ecf6 gave the same figures. The comparator, the trim array and the power array are extracted from
-their Magic layouts (capacitance only, parallel fingers merged, strap resistances estimated in
-`spice/dldo_core.spice`); the clock buffer is a schematic with estimated wire loads, as the architecture
-keeps it undrawn. None comes from the loop model, which is not written. The loop benches run the
-synthesised controller through d_cosim with the SDF delays of the corner's Liberty view and its last gates
-on transistors.
+of this design at commit 38f4970. The comparator, the trim array and the power array are extracted from their
+Magic layouts (capacitance only, parallel fingers merged, strap resistances estimated in
+`spice/dldo_core.spice`); the clock buffer and the kit cells are schematics, the clock buffer with estimated
+wire loads, as the architecture keeps it undrawn. The loop benches run the synthesised controller through
+d_cosim with the SDF delays of the corner's Liberty view and its last gates on transistors. The model rows
+come from the loop model with block runs of the same blocks at each corner; the flow rows from the routed
+controller.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | function, function_typical: mean VOUT error at 3 mA | at most 25 mV | 0.16 | 1.28 | 1.53 | 4.56 | startup |
 | startup: settled within 25 mV | at most 1000 ns | 445 | 388 | 385 | 326 | startup |
-| ripple at 3 mA | at most 45 mV | 12.7 | 6.0 | 9.1 | 16.6 | startup |
+| ripple at 3 mA | at most 45 mV | 12.8 | 6.0 | 9.1 | 16.6 | startup |
 | lco_mode: main-code span over 200 cycles | at most 1 | 0 | 0 | 1 | 0 | startup |
-| vout_1ma: mean error | at most 25 mV | 1.11 | 0.82 | 2.73 | 1.73 | load |
-| vout_6ma: mean error | at most 25 mV | 2.02 | 1.51 | 1.71 | 1.52 | load |
-| droop, 2 to 4 mA in 1 ns | at most 110 mV | 25.5 | 46.7 | 44.2 | 22.5 | droop |
-| recovery into the ripple band | at most 200 ns | 66.5 | **240.8** | 165.8 | 0 | droop |
-| supply_noise: ripple rise, 30 mV at 5 MHz | at most 30 mV | 7.8 | 5.1 | 1.2 | 3.0 | vin_noise |
+| vout_1ma: mean error | at most 25 mV | 1.10 | 0.83 | 2.74 | 1.71 | load |
+| vout_6ma: mean error | at most 25 mV | 2.04 | 1.51 | 1.71 | 1.52 | load |
+| droop, 2 to 4 mA in 1 ns | at most 110 mV | 25.5 | 46.8 | 44.2 | 22.6 | droop |
+| recovery into the ripple band | at most 200 ns | 66.6 | **240.8** | 165.9 | 0 | droop |
+| supply_noise: ripple rise, 30 mV at 5 MHz | at most 30 mV | 5.9 | 5.2 | 1.1 | 1.3 | vin_noise |
 | array_current: 16 units, 1.1 V, -40 C and 125 C | at least 6.0 mA | 7.45, 7.20 | 6.76, 6.50 | 6.76, 6.50 | 8.33, 8.11 | array |
 | bleeder: bleed current less off leakage, -40 C and 125 C | at least 0 uA | 7.9, 11.1 | 6.4, 9.2 | 6.4, 9.2 | 10.6, 12.3 | array |
-| quiescent, no load | at most 200 uA | 67.1 | | | | iq |
+| quiescent, no load | at most 200 uA | 68.9 | | | | iq |
 | offset_trimmed, worst of 20 samples | at most 2 mV | 0.63 | 0.38 | 0.63 | 0.63 | offset |
 | trim_range: least margin, 20 samples | at least 0 mV | 7.5 | 2.5 | 4.5 | 10.5 | offset |
 | offset_untrimmed (stretch, no limit): sigma of 20 samples | | 3.61 | 4.29 | 4.36 | 3.22 | offset |
 | ckd_late: CLK to CKD | at most 1.9 ns | 1.06 | 1.59 | 1.72 | 0.68 | clock_buffer |
 | dec_margin: DEC settled before CKD, 1 mV, codes 0 and +-15 | at least 0.2 ns | 0.46 | 0.64 | 0.78 | 0.28 | comparator |
 | vref_kick | at most 1 mV | **1.77** | **1.42** | **1.52** | **2.15** | comparator |
+| stress_balance: worst unit on-time from the mean, model | at most 10 % | 2.6 | 8.6 | 5.0 | 3.2 | model |
+| model_agreement: model ripple against the transistors at 3 mA | at most 20 % | 6.3 | 8.9 | 9.3 | 9.0 | model |
+| nbti_stretch (stretch): ripple growth under NBTI, model | at most 20 % | -1.59 | -0.27 | -0.50 | 1.38 | model |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | logic |
+| flow_setup: worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | **-0.185** | | | | flow |
+| flow_hold, flow_routed | at least 0 ns, 0 | 0.099, 0 | | | | flow |
 | enable_clear: units on after EN falls, CLK held | at most 0.5 | 0.0000045 | | | | enable |
-| ripple_stretch | at most 20 mV | 12.7 | 6.0 | 9.1 | 16.6 | startup |
-| stress_balance, model_agreement, nbti_stretch | | not built | | | | model |
-| flow_setup, flow_hold, flow_routed | | not built | | | | flow |
+| ripple_stretch | at most 20 mV | 12.8 | 6.0 | 9.1 | 16.6 | startup |
 
-The startup overshoot is 121, 74, 67 and 174 mV at tt, ss_cold, ss_hot and ff_cold, and the droop bench's
-overshoot after the load step 6.9, 19.2, 12.1 and 14.5 mV (same run). The planted power-array fault (half
-the switch fingers in every slice) and the planted trim-array layout fault were both caught.
+The startup overshoot is 120, 74, 67 and 174 mV at tt, ss_cold, ss_hot and ff_cold, and the droop bench's
+overshoot after the load step 6.9, 19.2, 12.1 and 14.4 mV (same run). The supply-noise bench now
+starts from a load ramped up over 30 periods and takes its quiet ripple over periods 50 to 100, 30 periods
+earlier than before; its rises (5.9, 5.2, 1.1 and 1.3 mV) differ from the earlier run's (7.8, 5.1, 1.2 and
+3.0 mV) by at most 1.9 mV.
+
+Every planted fault was caught in the same run: the power-array fault (half the switch fingers in every
+slice) by array_current, the trim-array layout fault (a finger without its gate via) by its block's row,
+the clock-buffer fault (two more starved stages in the CKD line) by ckd_late, and the logic fault (the arc
+joined one unit back, so the head steps the wrong way) by the logic bench.
 
 The drawn blocks pass their own configurations in the same run, each with zero DRC errors and an LVS
-match: comparator (12,903 um2, decision_time at most 0.8 ns on the block alone, 0.790 ns at ss_cold in the
-block's own run), offset_trim (816.86 um2, trim_idle_balance) and power_array (1920.1 um2, array_current on
-the extracted layout). Every row not met or not built stands in `signoff/pending` with its reason:
-recovery at ss_cold and vref_kick at every corner miss, and the model and flow rows are not built.
+match: comparator (12,903 um2, decision_time at most 0.8 ns on the block alone), offset_trim (816.86 um2,
+trim_idle_balance) and power_array (1920.1 um2, array_current on the extracted layout). Every row not met
+stands in `signoff/pending` with its reason: recovery at ss_cold, vref_kick at every corner and flow_setup.
 
 The loop runs pick the trim code found on the nominal schematic before the blocks were drawn (-1 at tt,
 ss_cold and ff_cold, 0 at ss_hot).
@@ -200,47 +210,79 @@ kit carries no NBTI fit, so the 30 mV end-of-life shift of a unit on all the tim
 ballast resistor carries most of the unit's drop, so a unit loses only about 0.13 to 0.15 mA per volt of
 shift (array block run).
 
-@@MODEL_RESULTS@@
+The model bench's figures in the clean-clone run above (model figures, with the block parameters of the
+same run; the transistor run has the comparator, trim array and power array extracted):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| unit current at 0.9 V, block run | 717 uA | 430 uA | 414 uA | 1157 uA |
+| CLK to dither-pair gates, to main-code gates, block run | 1.90, 2.47 ns | 2.72, 3.59 ns | 2.84, 3.72 ns | 1.34, 1.73 ns |
+| comparator trip point at the loop's code, noise estimate (rms) | +0.5 mV, 0.41 mV | +0.5 mV, 0.30 mV | +1.5 mV, 0.52 mV | +0.5 mV, 0.35 mV |
+| transistor ripple at 3 mA over 150 periods | 12.84 mV | 6.04 mV | 9.17 mV | 16.79 mV |
+| model ripple at the transistor run's operating point, noise off | 13.64 mV | 6.58 mV | 10.03 mV | 18.30 mV |
+| model_agreement | 6.3 % | 8.9 % | 9.3 % | 9.0 % |
+| model ripple at 3 mA, block parameters as they are, noise on | 16.9 mV, span 0 | 4.4 mV, span 0 | 13.1 mV, span 1 | 37.1 mV, span 1 |
+| model droop and recovery, 2 to 4 mA | 37.4 mV, 164 ns | 48.7 mV, 186 ns | 36.9 mV, 90 ns | 18.2 mV, 0 ns |
+| published controller: ripple and code span at 3 mA | 36.9 mV, 3 | 11.4 mV, 2 | 18.9 mV, 3 | 62.6 mV, 3 |
+| stress_balance, ring | 2.6 % | 8.6 % | 5.0 % | 3.2 % |
+| stress balance, published controller | 246 % | 206 % | 199 % | 258 % |
+| nbti_stretch, ring (largest threshold shift) | -1.59 % (24.5 mV) | -0.27 % (25.1 mV) | -0.50 % (25.2 mV) | +1.38 % (24.2 mV) |
+| NBTI ripple growth, published controller | -2.17 % | -0.08 % | +1.11 % | +0.15 % |
+
+The model at the operating point agrees with the transistors within 10 % at every corner. With the block
+parameters as they are, the model's own ripple at 3 mA can sit on another step of the ripple against I/u
+(ff_cold), which is why the agreement row matches the operating point first; `doc/ripple_load.png` shows
+the model's ripple over 0.25 to 6 mA at the four corners with the transistor runs' 3 mA points. The model's
+droop is within about 12 mV of the droop bench's and its recovery misses nowhere, while the droop bench
+misses at ss_cold; the model does not hold the recovery row, the transistors do. The published controller,
+on the same plant, has a code span of 2 to 3 units and 2 to 4 times the ripple, and its units' on-time
+departs from the mean by 200 to 260 %. The ballast resistor makes a unit lose only about 0.13 to 0.15 mA per
+volt of threshold shift, so NBTI moves the ring's ripple by under 2 % at every corner.
+
+The clock-buffer fault (two more starved stages in the CKD line) lengthens the block-run loop delay at
+ss_hot from 2.84 to 3.25 ns for the dither pair and from 3.72 to 4.12 ns for the main code, and at ff_cold
+from 1.34 to 1.49 ns and from 1.73 to 1.89 ns (model bench on a copy with the fault's patch, one run at each
+of the two corners). With those delays in the model, the mean steady ripple over loads of 0.25 to 6 mA rises
+from 8.02 to 8.57 mV at ss_hot (largest 12.40 to 12.90 mV) and from 26.31 to 26.59 mV at ff_cold (largest
+37.40 to 37.55 mV), noise off, with the block parameters of the clean-clone run at commit 24430af, whose
+blocks and controller are those of this design.
+ckd_late catches the fault at ss_hot (2.13 ns against 1.9 ns).
 
 ### CPU time
 
-The clean-clone run of `.ci/run` took 152.6 CPU minutes (9,089 s user and 67 s system) and 21.4 minutes on
-8 cores, against the 180 CPU minutes that CI may take. A two-core machine would need about 76 minutes,
-inside CI's 120. The second clean-clone run took 153.1 CPU minutes (9,117 s user and 70 s system) and 23.6
-minutes, with one gate-level run outside CI sharing the machine for its first half. The third, at commit
-e27ecf6, took 151.5 CPU minutes (9,020 s user and 70 s system) and 22.0 minutes, with three gate-level
-trial runs at lower priority beside it. A fourth, at commit e6a859a, gave the same figures and took 193.9
-CPU minutes (11,553 s user and 85 s system) and 28.1 minutes, with a gate-level run at lower priority
-sharing the 8 cores; the same benches took 151.5 CPU minutes alone, so the figures above are taken from
-the run that had the machine to itself. Each ngspice run is one thread, so the time each run folder took in that run, listed
-below, is its CPU time to within the load of the machine.
+The clean-clone run of `.ci/run` at commit 38f4970 took 186.0 CPU minutes (11,079 s user and 82 s system,
+`/usr/bin/time` of the whole script) and 26.0 minutes on 8 cores, with nothing else on the machine. That is
+6 minutes over the 180 CPU minutes that CI may take; it stands on the pending list. A two-core machine would
+need about 93 minutes, inside CI's 120. An earlier clean-clone run at commit 24430af, with other work
+sharing the machine, took 209.4 CPU minutes and stopped on the droop bench at ss_hot (design failures,
+droop bench stopped at ss_hot). Each ngspice run is one thread, so the time each run folder took, from the
+start of its command to its last file, is its CPU time to within the load of the machine; the command
+benches print their own CPU time.
 
-| Bench, all its runs in the clean-clone run | Runs | CPU | Longest run |
+| Bench, all its runs in the clean-clone run at 38f4970 | Runs | CPU | Longest run |
 |---|---|---|---|
-| startup (282 periods) | 4 corners | 29.5 min | 492 s, ss_cold |
-| vin_noise (240 periods) | 4 corners | 23.8 min | 387 s, ff_cold |
-| droop (215 periods) | 4 corners | 21.1 min | 336 s, ss_cold |
-| load (165 periods) | 4 corners | 17.1 min | 275 s, ss_cold |
-| offset (trim search, 20 samples), see below | 80 | 37.8 min, about 33 min projected | 38 s |
-| comparator | 4 corners | 10.8 min | 175 s |
-| iq (gate-level controller, 15 periods) | 1 | 6.4 min | 382 s |
-| enable, clock_buffer, array | 21 | 1.5 min | 46 s |
-| sum of the run folders | | 148 min | |
-| the rest (build, tests, the drawn blocks' own configurations, the faults) | | about 5 min | |
+| startup (282 periods) | 4 corners | 31.1 min | 519 s, ss_cold |
+| vin_noise (210 periods) | 4 corners | 24.5 min | 403 s, ss_cold |
+| droop (215 periods) | 4 corners | 23.5 min | 380 s, ss_cold |
+| model (block runs and 200 periods of the whole circuit) | 4 corners | 23.3 min | 390 s, ss_cold |
+| load (165 periods) | 4 corners | 17.2 min | 282 s, ss_cold |
+| offset (trim search, 20 samples, one ngspice process a sample) | 80 | 34.2 min | 39 s |
+| comparator | 4 corners | 11.8 min | 191 s |
+| iq (gate-level controller, 15 periods) | 1 | 8.9 min | 531 s |
+| flow (stock OpenROAD flow and its timing) | 1 | 3.9 min | 234 s |
+| enable, clock_buffer, array, logic | 22 | 1.6 min | 48 s |
+| sum of the run folders | | 180.0 min | |
+| the rest (build, tests, the drawn blocks' own configurations, the faults) | | about 6 min | |
 
-The cost of a period fell by merging the parallel fingers of the drawn blocks into one instance each
-(189 transistors in place of 376), which halved the first 300 ns of the startup bench at tt (44.9 s in
-place of 85.7 s), and by shorter windows that keep the 200 cycles of the ripple row.
-
-The trim search now runs every simulation of a sample in one ngspice process, which loads the kit's models
-and the cells once and changes the trim pins and the VOUT staircase with alter between transients. The
-clean-clone run above predates it, and CI has not been rerun since. We ran the offset bench at tt (20
-samples, `signoff sim ... --corner tt -j 1`) with the old and the new search side by side on this 8-core
-machine, at a load average near 9.5 from other work. The cpu_s that the samples print summed to 600.2 s
-with one process a transient and 525.9 s with one process a sample (12% less), which puts the four corners
-at about 33 CPU minutes. Every sample kept its code, trimmed_mv, untrimmed_mv, trim_margin_mv and step_mv,
-at tt and at ss_cold, and every TEST trace matched the old one bit for bit. Ending a staircase early did
-not keep the figures (design failures, staircases ended early).
+Against the previous landing (152 CPU minutes) the model bench added 23 minutes and the flow 4. The trim
+search now runs every simulation of a sample in one ngspice process, which loads the kit's models and the
+cells once and changes the trim pins and the VOUT staircase with alter between transients; side by side at
+tt it took 12 % less than one process a transient (525.9 s against 600.2 s for 20 samples), with every
+sample's code, figures and TEST traces unchanged at tt and ss_cold. The supply-noise bench starts from a
+load ramp and is 30 periods shorter, and the model bench compares the model with the transistors over 150
+steady periods. Ending a staircase early did not keep the figures (design failures, staircases ended
+early). The levers left are the ones the architecture names: XSPICE step control bench by bench where the
+figures hold, shorter windows and a leaner trim search.
 
 ## Controller
 

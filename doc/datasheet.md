@@ -54,11 +54,11 @@ benches, the whole synthesised controller in the quiescent and gate-level runs, 
 the offset bench. In the loop benches the rest of the controller runs in Icarus through d_cosim with the
 SDF delays of the Liberty corner nearest the supply. signoff labels every row of this configuration "on
 the schematic" because of the blocks that stay schematic. "Extracted" in the tables below means this mix.
-No figure in this datasheet comes from the loop model.
+Only the loop model section below comes from the loop model.
 
 | Run | Contents | Commit |
 |---|---|---|
-| CI | clean-clone run of `.ci/run`, `signoff run` whole on each configuration | 2c78d74, with the same figures at 8ad28ef, e27ecf6 and e6a859a |
+| CI | clean-clone run of `.ci/run`, `signoff run` whole on each configuration | 38f4970 |
 | crossings | `make crossings`, each block's shortest bench, the no-load case and the start-up outside the CI corners | |
 | gatelevel | `make gatelevel`, the whole circuit with the synthesised controller on transistors at ss_hot | |
 | trim-temperature | `make trim-temperature`, the trim search at 25 C and the trip point at the kept code from -40 C to 125 C | e15c5d5 |
@@ -66,19 +66,20 @@ No figure in this datasheet comes from the loop model.
 | flow | `make flow`, the controller through the stock OpenROAD flow, timed in OpenSTA at both Liberty corners | |
 
 A missed row is printed in bold with its figure and stands on the pending list. The startup and droop runs
-at tt give the CI figures again (mean error 0.16 mV, ripple 12.7 mV, settling 445 ns, start-up overshoot
-121 mV, droop 25.5 mV, recovery 66.5 ns).
+at tt, made before the moving turn mark went into the controller, gave 0.16 mV of mean error, 12.7 mV of
+ripple, 445 ns of settling, 121 mV of start-up overshoot, 25.5 mV of droop and 66.5 ns of recovery, within
+0.1 mV, 1 mV and 0.1 ns of the CI run's figures below.
 
 ## Regulation
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Mean VOUT error | 1 mA | 0.82 | 1.11 | 2.73 | mV | at most 25 | extracted | CI |
+| Mean VOUT error | 1 mA | 0.83 | 1.10 | 2.74 | mV | at most 25 | extracted | CI |
 | Mean VOUT error | 3 mA | 0.16 | 0.16 | 4.56 | mV | at most 25 | extracted | CI |
-| Mean VOUT error | 6 mA | 1.51 | 2.02 | 2.02 | mV | at most 25 | extracted | CI |
-| Steady ripple, peak to peak | 3 mA, 200 periods | 6.0 | 12.7 | 16.6 | mV | at most 45 (stretch 20) | extracted | CI |
+| Mean VOUT error | 6 mA | 1.51 | 2.04 | 2.04 | mV | at most 25 | extracted | CI |
+| Steady ripple, peak to peak | 3 mA, 200 periods | 6.0 | 12.8 | 16.6 | mV | at most 45 (stretch 20) | extracted | CI |
 | Main-code span | 3 mA, 200 periods | 0 | 0 | 1 | units | at most 1 | extracted | CI |
-| Supply-noise ripple rise | 3 mA, 30 mV at 5 MHz on VIN | 1.2 | 7.8 | 7.8 | mV | at most 30 | extracted | CI |
+| Supply-noise ripple rise | 3 mA, 30 mV at 5 MHz on VIN | 1.1 | 5.9 | 5.9 | mV | at most 30 | extracted | CI |
 
 The mean error is the magnitude of the mean of VOUT less VREF. With the synthesised controller on
 transistors in place of the co-simulation view, ss_hot at 3 mA gives 9.6 mV of ripple, a span of one unit
@@ -96,11 +97,11 @@ stretch row is missed in places (crossings run):
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Droop | 2 to 4 mA in 1 ns | 22.5 | 25.5 | 46.7 | mV | at most 110 | extracted | CI |
-| Recovery into the ripple band | 2 to 4 mA in 1 ns | 0 | 66.5 | **240.8 (ss_cold)** | ns | at most 200, **missed at ss_cold** | extracted | CI |
+| Droop | 2 to 4 mA in 1 ns | 22.6 | 25.5 | 46.8 | mV | at most 110 | extracted | CI |
+| Recovery into the ripple band | 2 to 4 mA in 1 ns | 0 | 66.6 | **240.8 (ss_cold)** | ns | at most 200, **missed at ss_cold** | extracted | CI |
 | Overshoot after the load step | 2 to 4 mA in 1 ns | 6.9 | 6.9 | 19.2 | mV | | extracted | CI |
 | Start-up settling, within 25 mV | EN rise, 3 mA, VOUT from 0 V | 326 | 445 | 445 | ns | at most 1000 | extracted | CI |
-| Start-up overshoot above VREF | EN rise, 3 mA, VOUT from 0 V | 67 | 121 | 174 | mV | | extracted | CI |
+| Start-up overshoot above VREF | EN rise, 3 mA, VOUT from 0 V | 67 | 120 | 174 | mV | | extracted | CI |
 
 Recovery at ss_cold misses because the full-rate climb after the step carries the code past the load, and
 the correction leaves a last dip outside the band. Overshoot has no row of its own yet. The start-up
@@ -122,7 +123,7 @@ periods before the step.*
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Quiescent current | tt, no load, clock running, settled state | | 67.1 | | uA | at most 200 at tt | extracted, controller as kit cells | CI |
+| Quiescent current | tt, no load, clock running, settled state | | 68.9 | | uA | at most 200 at tt | extracted, controller as kit cells | CI |
 | No-load supply current | ff, 125 C, 1.32 V | | 390 | | uA | none outside tt | extracted, controller as kit cells | crossings |
 | No-load supply current | ff, 125 C, 1.10 V | | 239 | | uA | none outside tt | extracted, controller as kit cells | crossings |
 
@@ -189,6 +190,28 @@ of 0.625 mV, the figures of the CI run at tt. At 125 C one sample of 20 leaves t
 point moves from -1.875 mV at -40 C through +0.125 mV at 25 C to +4.625 mV at 125 C, and every other
 sample stays within 1.875 mV at both ends of the range. At 125 C the coarse staircase of that sample
 places its trip point between +4 and +5 mV and the fine one between +4.5 and +4.75 mV.
+
+## Loop model
+
+The loop model runs the controller of the RTL against the plant, with every parameter from block runs at
+the corner (README, loop model). Its figures come from the model bench in the CI run.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Stress balance, worst unit from the mean | 2000-cycle profile with steady odd and even n | 2.6 | 2.6 | 8.6 | % | at most 10 | model | CI |
+| Steady ripple, model against transistors | 3 mA, the transistor run's operating point | 6.3 | 6.3 | 9.3 | % | at most 20 | model and extracted | CI |
+| Ripple growth after NBTI | 30 mV end-of-life shift at full activity, power law 1/6, loads 2.6 to 3.4 mA | -1.59 | -1.59 | 1.38 | % | at most 20, stretch | model | CI |
+| Stress balance, published controller | same profile | 199 | 246 | 258 | % | | model | CI |
+
+The 30 mV shift is an assumption, since the kit carries no NBTI fit. Each unit's shift follows its own
+measured activity factor, and the ballast resistor leaves a unit only about 0.13 to 0.15 mA per volt of
+shift, so NBTI hardly moves the ripple.
+
+![Steady ripple against load, loop model](ripple_load.png)
+
+*Steady ripple against load from the loop model with the block parameters of each corner in the CI run,
+noise off; crosses mark a code span over one unit, circles the transistor runs' ripple at 3 mA (extracted
+comparator, trim array and power array). Drawn by `make plots`.*
 
 ## Controller
 
