@@ -417,7 +417,9 @@ Longer runs stay outside CI, with their figures under Results or in the datashee
 | `make droop` | the droop bench at tt and its plot, `doc/droop_tt.png` | about 6 min |
 
 `make plots` redraws `doc/startup_tt.png` and `doc/droop_tt.png` from the run folders that `make startup`
-and `make droop` leave, and fails where a folder is missing.
+and `make droop` leave, and `doc/ripple_load.png` from the model bench's folders of a whole `signoff run`
+(the loop model over 0.25 to 6 mA with each corner's block parameters), and fails where a folder is
+missing. The committed `doc/ripple_load.png` was drawn from the clean-clone CI run at 38f4970.
 
 ## Layout of the repository
 
