@@ -20,6 +20,7 @@ module ring_controller_tb;
   int unknown_outputs = 0;
   int checks = 0;
   int gated_edges = 0;
+  int mark_moves = 0;
   bit enabled_once = 1'b0;
   bit clocked_once = 1'b0;
   bit walk_valid = 1'b0;
@@ -50,6 +51,8 @@ module ring_controller_tb;
   always @(posedge ckd) clocked_once <= 1'b1;
 
   always @(posedge dut.ring_clock[0]) gated_edges++;
+
+  always @(reference.mark) mark_moves++;
 
   // HELPERS
   function automatic int units_on(logic [UNITS-1:0] value);
@@ -256,6 +259,20 @@ module ring_controller_tb;
         hold_decision(1'b0, 9);
       end
     join
+
+    // TURN MARK
+    // Seven high decisions take n to 3 at full rate, the first low one takes it
+    // back to 2, and alternating decisions then hold n at 2 while the pair walks
+    // the arc round the ring. Each turn advance moves the mark on by one unit,
+    // and ON follows the reference model through every one of them.
+    hold_decision(1'b1, 7);
+    mark_moves = 0;
+    repeat (150) begin
+      drive(1'b0);
+      drive(1'b1);
+    end
+    if (mark_moves < 10) fail($sformatf("the turn mark moved %0d times in 300 periods", mark_moves));
+    hold_decision(1'b0, 30);
 
     // RANDOM DECISIONS
     loop_decisions(3000);
