@@ -131,7 +131,9 @@ run is named, its result is in the README's results table.
        and the loop model gave 12 to 15 % of imbalance, so the advance now falls where a marked unit
        leaves, and the mark moves on by one unit at each advance (design failures, stress balance with a
        fixed turn mark).
-     - The logic bench against the reference model; the loop model against both on a shared sequence of
+     - The logic bench against the reference model, with a directed sequence that holds n at 2 while the
+       pair walks the ring and checks that the mark moves (17 moves in 300 periods); the loop model against
+       both on a shared sequence of
        4,000 decisions (pytest); stress_balance on the model bench at the four corners, over a 2000-cycle
        profile that holds n at 3, 5 and 7 as well as at even codes.
    * - S4
