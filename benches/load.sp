@@ -27,4 +27,7 @@ set wr_vecnames
 wrdata loop.txt vout
 .endc
 .option interp
+* Keeps the co-simulation's time-step tolerance at 3 instead of 1, for CPU time.
+* At 7 the run stopped on a time step too small at ss_hot.
+.option xtrtol=3
 .end

@@ -35,4 +35,7 @@ set wr_vecnames
 wrdata loop.txt vout
 .endc
 .option interp
+* Co-simulation time-step tolerance at 3 instead of 1, for CPU time; the
+* figures held to 0.05 mV at the four corners.
+.option xtrtol=3
 .end
