@@ -251,6 +251,159 @@ def test_published_controller_moves_n_every_edge_with_the_pair_on_16_and_17():
     assert controller.code == 16 and controller.on().all()
 
 
+# TRANSIENT RULES
+
+def rule(**options):
+    return model.RingController(model.RunRule(**options))
+
+
+def preset(controller, code):
+    controller.reset(code, enable=False)
+    return controller
+
+
+def test_half_take_back_at_once_after_a_climb():
+    # Six units added (K step, 2K step, four at full rate), three taken back, full rate again at 2K.
+    controller = rule(share=0.5)
+    assert counts(controller, [1] * 10 + [0] * 4) == [2, 2, 3, 3, 3, 4, 5, 6, 7, 8, 3, 3, 3, 2]
+
+
+def test_half_take_back_at_once_after_a_descent():
+    controller = preset(rule(share=0.5), 10)
+    assert counts(controller, [0] * 9 + [1] * 4) == [10, 10, 9, 9, 9, 8, 7, 6, 5, 9, 9, 9, 10]
+
+
+def test_three_quarter_share_rounds_down_and_takes_at_least_one():
+    controller = rule(share=0.75)
+    assert counts(controller, [1] * 10 + [0]) == [2, 2, 3, 3, 3, 4, 5, 6, 7, 8, 2]
+    controller = rule(share=0.25)
+    assert counts(controller, [1] * 7 + [0]) == [2, 2, 3, 3, 3, 4, 5, 2]  # a quarter of 3 is still one
+
+
+def test_take_back_an_edge_stops_when_dec_reverses():
+    controller = rule(share=0.5, per_edge=True)
+    assert counts(controller, [1] * 10 + [0] * 5) == [2, 2, 3, 3, 3, 4, 5, 6, 7, 8, 5, 4, 3, 2, 1]
+    controller = rule(share=0.5, per_edge=True)
+    assert counts(controller, [1] * 10 + [0, 1, 1, 1]) == [2, 2, 3, 3, 3, 4, 5, 6, 7, 8, 5, 7, 7, 8]
+
+
+def test_take_back_after_a_held_run_is_nothing():
+    controller = rule(share=0.5)
+    counts(controller, [1] * 30)
+    assert counts(controller, [0, 0, 0]) == [16, 16, 15]
+
+
+def test_lockout_keeps_the_k_cadence_until_two_short_runs():
+    controller = rule(lockout=2)
+    assert counts(controller, [1] * 10 + [0] * 6) == [2, 2, 3, 3, 3, 4, 5, 6, 7, 8, 5, 5, 5, 4, 4, 4]
+    today = rule()
+    assert counts(today, [1] * 10 + [0] * 6) == [2, 2, 3, 3, 3, 4, 5, 6, 7, 8, 5, 5, 5, 4, 3, 2]
+    # A long run keeps the lock, then two short runs release full rate.
+    assert counts(controller, [1] * 6 + [0, 0, 1, 0]) == [6, 6, 7, 7, 7, 8, 6, 6, 8, 6]
+    assert counts(controller, [1] * 8) == [8, 8, 9, 9, 9, 10, 11, 12]
+
+
+def test_end_take_back_after_a_descent_that_reached_zero():
+    # The descent's last edge took n to 0, so the reversal puts half of its five units back.
+    controller = preset(rule(share=0.5, end_take_back=True), 5)
+    assert counts(controller, [0] * 9 + [1]) == [5, 5, 4, 4, 4, 3, 2, 1, 0, 4]
+    # One more low edge at n = 0 and nothing is taken back, as today.
+    controller = preset(rule(share=0.5, end_take_back=True), 5)
+    assert counts(controller, [0] * 10 + [1]) == [5, 5, 4, 4, 4, 3, 2, 1, 0, 0, 2]
+    controller = preset(rule(share=0.5), 5)
+    assert counts(controller, [0] * 9 + [1]) == [5, 5, 4, 4, 4, 3, 2, 1, 0, 2]
+
+
+@pytest.mark.parametrize("first_share, after", [(1.0, 0), (0.5, 2)])
+def test_soft_start_cadence_and_first_reversal(first_share, after):
+    controller = rule(share=0.5, soft_start=(10, 10, 5), first_share=first_share)
+    climb = counts(controller, [1] * 30)
+    assert [index + 1 for index in range(1, 30) if climb[index] > climb[index - 1]] == [10, 20, 25, 28]
+    assert controller.code == 4  # no full rate before the first reversal
+    assert counts(controller, [0]) == [after]
+    # The normal rule from there on, with full rate at 2K.
+    assert counts(controller, [1] * 8)[-3:] == [after + 4, after + 5, after + 6]
+
+
+def test_soft_start_only_from_enable():
+    controller = preset(rule(soft_start=(10, 10, 5)), 4)
+    assert counts(controller, [1] * 7) == [6, 6, 7, 7, 7, 8, 9]
+    controller.reset()
+    assert counts(controller, [1] * 7) == [2] * 7
+
+
+def sinks(controller, decisions):
+    return [(int(controller.edge(decision)[1].sum()), controller.sink) for decision in decisions]
+
+
+def test_sink_arms_after_a_full_rate_descent_and_a_high_decision_releases_it():
+    controller = preset(rule(share=0.5, sink=True), 4)
+    trace = sinks(controller, [0] * 10 + [1] * 3)
+    assert [units for units, _ in trace] == [4, 4, 3, 3, 3, 2, 1, 0, 0, 0, 2, 2, 3]
+    assert [on for _, on in trace] == [False] * 8 + [True, True, False, False, False]
+
+
+def test_sink_stays_off_after_a_k_cadence_descent_and_en_clears_it():
+    controller = preset(rule(sink=True), 1)
+    assert not any(on for _, on in sinks(controller, [0] * 20))
+    controller = preset(rule(sink=True), 3)
+    assert sinks(controller, [0] * 8)[-1] == (0, True)
+    controller.reset()
+    assert controller.sink is False and controller.on().sum() == 0
+
+
+def test_bad_rules_fail():
+    for options in ({"share": 0.0}, {"share": 1.5}, {"per_edge": True}, {"soft_start": (10, 0)},
+                    {"first_share": 2.0}, {"lockout": -1}, {"sink": True, "full_rate": False}):
+        with pytest.raises(ValueError):
+            model.RunRule(**options)
+
+
+class Sinking(Scripted):
+    """All units off, the sink turned on at one edge and off at a later one."""
+
+    def __init__(self, on_edge, off_edge):
+        super().__init__(units())
+        self.on_edge, self.off_edge = on_edge, off_edge
+        self.sink = False
+
+    def edge(self, decision):
+        result = super().edge(decision)
+        self.sink = self.on_edge <= self.count - 1 < self.off_edge
+        return result
+
+
+def test_sink_current_flows_from_the_main_delay_of_its_edges():
+    sink_vout, sink_current = [0.0, 1.2], [2e-3, 2e-3]
+    plant = flat(bleed_current=0.0, sink_vout=sink_vout, sink_current=sink_current)
+    result = model.run(plant, Sinking(2, 4), constant(0.0), periods=6)
+    at = lambda time: np.interp(time, result.time, result.vout)
+    assert at(20e-9 + 3e-9) == pytest.approx(0.9, abs=1e-12)
+    # 2 mA on 1 nF from 3 ns after the third edge to 3 ns after the fifth.
+    assert at(60e-9) - 0.9 == pytest.approx(-2e-3 / 1e-9 * 20e-9, rel=1e-9)
+    assert list(result.sink) == [False, False, True, True, False, False]
+    with pytest.raises(ValueError):
+        model.run(flat(), Sinking(2, 4), constant(0.0), periods=6)
+
+
+def test_sink_estimate_follows_the_square_law():
+    vout, current = model.sink_estimate(1.2, 0.4, 6.25e-3, vout=[0.0, 0.4, 0.8, 0.9])
+    # beta/2 (0.8 V)^2 = 2 mA in saturation, beta (0.8 * 0.4 - 0.08) = 1.5 mA at 0.4 V.
+    assert current == pytest.approx([0.0, 1.5e-3, 2e-3, 2e-3])
+    with pytest.raises(ValueError):
+        model.sink_estimate(1.2, 1.3, 6.25e-3)
+    with pytest.raises(ValueError):
+        flat(sink_vout=[0.0, 1.0], sink_current=[1e-3, -1e-3])
+
+
+def test_load_knee_stops_a_sink_load_at_ground():
+    plant = flat(bleed_current=0.0)
+    result = model.run(plant, Scripted(units()), constant(3e-3), periods=20, vout_start=0.1, load_knee=0.05)
+    assert result.vout.min() > 0
+    free = model.run(plant, Scripted(units()), constant(3e-3), periods=20, vout_start=0.1)
+    assert free.vout[-1] == pytest.approx(0.1 - 3e-3 / 1e-9 * 200e-9, rel=1e-9)
+
+
 # FIGURES
 
 def test_halving_the_sub_step_moves_ripple_under_one_percent():
