@@ -7,7 +7,8 @@ PYTHON_EXE ?= python3
 
 CELLS := comparator offset_trim power_array clock_buffer
 
-.PHONY: all netlists controller layout merged logic flow test startup gatelevel crossings trim-temperature droop plots clean
+.PHONY: all netlists controller layout merged logic flow test startup gatelevel crossings trim-temperature droop plots \
+  rules rules-blocks clean
 
 all: netlists controller layout merged
 
@@ -194,6 +195,28 @@ trim-temperature: all
 	signoff sim signoff/crossings/trim_temperature.toml offset_held --samples $(TRIM_SAMPLES) -j 2 \
 	  --out $(TRIM_RUNS)/held
 	python3 -m suturerail.trim_temperature summary $(TRIM_RUNS) --samples $(TRIM_SAMPLES)
+
+# TRANSIENT RULES
+# Every candidate rule on the loop model, at the block parameters that a whole
+# signoff run leaves for the four corners and at the far end of the VIN range.
+# The far block runs are the model bench at that supply, about 5 CPU minutes
+# each, so they run once by rules-blocks and stay in build/rules.
+RULES_NEAR ?= $(MODEL_RUNS)
+RULES_FAR ?= build/rules
+RULES_AT := tt_110:tt:1.1 tt_132:tt:1.32 ss_cold_132:ss_cold:1.32 ss_hot_132:ss_hot:1.32 ff_cold_110:ff_cold:1.1
+
+rules-blocks: all
+	@mkdir -p $(RULES_FAR)
+	@for point in $(RULES_AT); do \
+	  set -- $$(echo $$point | tr : ' '); \
+	  signoff sim signoff/dldo.toml model --corner $$2 --at vdd=$$3 --out $(RULES_FAR)/runs/$$1 \
+	    > $(RULES_FAR)/$$1.log 2>&1 || { tail -5 $(RULES_FAR)/$$1.log; exit 1; }; \
+	  mkdir -p $(RULES_FAR)/$$1; \
+	  cp $(RULES_FAR)/runs/$$1/spec/model/$$2_vdd_$$3/corner.json $(RULES_FAR)/$$1/ || exit 1; \
+	done
+
+rules:
+	python3 -m suturerail.rules $(RULES_NEAR) $(RULES_FAR) doc/transient_rules.md
 
 clean:
 	rm -rf build
