@@ -192,7 +192,11 @@ run is named, its result is in the README's results table.
        integration it stopped the gate-level whole-circuit run on a time step too small (at 786 ns, and at
        466 ns with a 1 Tohm shunt on every node). That run uses KLU with trapezoidal integration (36 CPU
        minutes). The maximum step stays at 100 ps, under the 200 ps output delay of the co-simulation view.
-     - CPU time of every bench, the total and a two-core projection in the README.
+       Later the startup, load and supply-noise decks took the XSPICE step control at 3 in place of 1, each
+       checked at the four corners with its figures within 0.05 mV; at 7 the load deck stopped at ss_hot,
+       and the model and droop benches keep the default.
+     - CPU time of every bench, the total and a two-core projection in the README (clean-clone CI run at
+       1b6984c: 159.4 CPU minutes, about 80 minutes on two cores).
    * - A5
      - Neither circuit fault was sure to be caught as planned.
      - medium

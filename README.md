@@ -29,7 +29,7 @@ through d_cosim or as a synthesised netlist of sg13g2_stdcell cells on transisto
 ## Results
 
 All figures below come from one clean-clone run of `.ci/run` (`signoff run` whole on each configuration)
-of this design at commit 38f4970. The comparator, the trim array and the power array are extracted from their
+of this design at commit 1b6984c. The comparator, the trim array and the power array are extracted from their
 Magic layouts (capacitance only, parallel fingers merged, strap resistances estimated in
 `spice/dldo_core.spice`); the clock buffer and the kit cells are schematics, the clock buffer with estimated
 wire loads, as the architecture keeps it undrawn. The loop benches run the synthesised controller through
@@ -39,15 +39,15 @@ controller.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| function, function_typical: mean VOUT error at 3 mA | at most 25 mV | 0.16 | 1.28 | 1.53 | 4.56 | startup |
+| function, function_typical: mean VOUT error at 3 mA | at most 25 mV | 0.16 | 1.30 | 1.51 | 4.54 | startup |
 | startup: settled within 25 mV | at most 1000 ns | 445 | 388 | 385 | 326 | startup |
 | ripple at 3 mA | at most 45 mV | 12.8 | 6.0 | 9.1 | 16.6 | startup |
 | lco_mode: main-code span over 200 cycles | at most 1 | 0 | 0 | 1 | 0 | startup |
-| vout_1ma: mean error | at most 25 mV | 1.10 | 0.83 | 2.74 | 1.71 | load |
-| vout_6ma: mean error | at most 25 mV | 2.04 | 1.51 | 1.71 | 1.52 | load |
+| vout_1ma: mean error | at most 25 mV | 1.12 | 0.81 | 2.73 | 1.71 | load |
+| vout_6ma: mean error | at most 25 mV | 2.06 | 1.52 | 1.70 | 1.50 | load |
 | droop, 2 to 4 mA in 1 ns | at most 110 mV | 25.5 | 46.8 | 44.2 | 22.6 | droop |
 | recovery into the ripple band | at most 200 ns | 66.6 | **240.8** | 165.9 | 0 | droop |
-| supply_noise: ripple rise, 30 mV at 5 MHz | at most 30 mV | 5.9 | 5.2 | 1.1 | 1.3 | vin_noise |
+| supply_noise: ripple rise, 30 mV at 5 MHz | at most 30 mV | 6.0 | 5.3 | 1.0 | 1.4 | vin_noise |
 | array_current: 16 units, 1.1 V, -40 C and 125 C | at least 6.0 mA | 7.45, 7.20 | 6.76, 6.50 | 6.76, 6.50 | 8.33, 8.11 | array |
 | bleeder: bleed current less off leakage, -40 C and 125 C | at least 0 uA | 7.9, 11.1 | 6.4, 9.2 | 6.4, 9.2 | 10.6, 12.3 | array |
 | quiescent, no load | at most 200 uA | 68.9 | | | | iq |
@@ -69,8 +69,8 @@ controller.
 The startup overshoot is 120, 74, 67 and 174 mV at tt, ss_cold, ss_hot and ff_cold, and the droop bench's
 overshoot after the load step 6.9, 19.2, 12.1 and 14.4 mV (same run). The supply-noise bench now
 starts from a load ramped up over 30 periods and takes its quiet ripple over periods 50 to 100, 30 periods
-earlier than before; its rises (5.9, 5.2, 1.1 and 1.3 mV) differ from the earlier run's (7.8, 5.1, 1.2 and
-3.0 mV) by at most 1.9 mV.
+earlier than before; its rises (6.0, 5.3, 1.0 and 1.4 mV) differ from the earlier run's (7.8, 5.1, 1.2 and
+3.0 mV) by at most 1.8 mV.
 
 Every planted fault was caught in the same run: the power-array fault (half the switch fingers in every
 slice) by array_current, the trim-array layout fault (a finger without its gate via) by its block's row,
@@ -250,39 +250,37 @@ ckd_late catches the fault at ss_hot (2.13 ns against 1.9 ns).
 
 ### CPU time
 
-The clean-clone run of `.ci/run` at commit 38f4970 took 186.0 CPU minutes (11,079 s user and 82 s system,
-`/usr/bin/time` of the whole script) and 26.0 minutes on 8 cores, with nothing else on the machine. That is
-6 minutes over the 180 CPU minutes that CI may take; it stands on the pending list. A two-core machine would
-need about 93 minutes, inside CI's 120. An earlier clean-clone run at commit 24430af, with other work
-sharing the machine, took 209.4 CPU minutes and stopped on the droop bench at ss_hot (design failures,
-droop bench stopped at ss_hot). Each ngspice run is one thread, so the time each run folder took, from the
-start of its command to its last file, is its CPU time to within the load of the machine; the command
-benches print their own CPU time.
+The clean-clone run of `.ci/run` at commit 1b6984c took 159.4 CPU minutes (9,487 s user and 75 s system,
+`/usr/bin/time` of the whole script) and 22.6 minutes on 8 cores, with nothing else on the machine, inside
+the 180 CPU minutes that CI may take. A two-core machine would need about 80 minutes, inside CI's 120. Each
+ngspice run is one thread, so the time each run folder took, from its first file to its last, is its CPU
+time to within the load of the machine; the command benches print their own CPU time.
 
-| Bench, all its runs in the clean-clone run at 38f4970 | Runs | CPU | Longest run |
+| Bench, all its runs in the clean-clone run at 1b6984c | Runs | CPU | Longest run |
 |---|---|---|---|
-| startup (282 periods) | 4 corners | 31.1 min | 519 s, ss_cold |
-| vin_noise (210 periods) | 4 corners | 24.5 min | 403 s, ss_cold |
-| droop (215 periods) | 4 corners | 23.5 min | 380 s, ss_cold |
-| model (block runs and 200 periods of the whole circuit) | 4 corners | 23.3 min | 390 s, ss_cold |
-| load (165 periods) | 4 corners | 17.2 min | 282 s, ss_cold |
-| offset (trim search, 20 samples, one ngspice process a sample) | 80 | 34.2 min | 39 s |
-| comparator | 4 corners | 11.8 min | 191 s |
-| iq (gate-level controller, 15 periods) | 1 | 8.9 min | 531 s |
-| flow (stock OpenROAD flow and its timing) | 1 | 3.9 min | 234 s |
-| enable, clock_buffer, array, logic | 22 | 1.6 min | 48 s |
-| sum of the run folders | | 180.0 min | |
-| the rest (build, tests, the drawn blocks' own configurations, the faults) | | about 6 min | |
+| startup (282 periods) | 4 corners | 21.8 min | 342 s, ff_cold |
+| vin_noise (210 periods) | 4 corners | 15.9 min | 267 s, ff_cold |
+| droop (215 periods) | 4 corners | 21.7 min | 350 s, ss_cold |
+| model (block runs and 200 periods of the whole circuit) | 4 corners | 23.1 min | 391 s, ss_cold |
+| load (165 periods) | 4 corners | 11.9 min | 194 s, ss_cold |
+| offset (trim search, 20 samples, one ngspice process a sample) | 80 | 32.9 min | 38 s |
+| comparator | 4 corners | 11.9 min | 194 s |
+| iq (gate-level controller, 15 periods) | 1 | 8.2 min | 492 s |
+| flow (stock OpenROAD flow and its timing) | 1 | 4.0 min | 237 s |
+| enable, clock_buffer, array, logic | 25 | 1.5 min | 47 s |
+| sum of the run folders | | 152.9 min | |
+| the rest (build, tests, the drawn blocks' own configurations, the faults) | | about 6.5 min | |
 
-Against the previous landing (152 CPU minutes) the model bench added 23 minutes and the flow 4. The trim
-search now runs every simulation of a sample in one ngspice process, which loads the kit's models and the
-cells once and changes the trim pins and the VOUT staircase with alter between transients; side by side at
-tt it took 12 % less than one process a transient (525.9 s against 600.2 s for 20 samples), with every
-sample's code, figures and TEST traces unchanged at tt and ss_cold. The supply-noise bench starts from a
-load ramp and is 30 periods shorter, and the model bench compares the model with the transistors over 150
-steady periods. Ending a staircase early did not keep the figures (design failures, staircases ended
-early). The levers left are the ones the architecture names: XSPICE step control bench by bench where the
-figures hold, shorter windows and a leaner trim search.
+The run before it, at commit 38f4970, took 186.0 CPU minutes and 26.0 minutes on 8 cores. The startup,
+load and supply-noise decks now keep the co-simulation's time-step tolerance at 3 (`.option xtrtol=3`)
+instead of the 1 that d_cosim sets. Run at each corner against the 38f4970 run, every figure of those
+three benches held to 0.05 mV and settle_ns to 0.1 ns, and the three benches took 15 to 28 % less CPU time
+at the corners. At 7 the load deck stopped on a time step at ss_hot, and in the model bench's whole-circuit
+run a tolerance of 3 moved model_agreement at ss_hot from 9.3 to 10.8 % for 7 % less time, so the model
+and droop benches keep the default (design failures, load bench stopped with the co-simulation tolerance
+at 7). The trim search runs every simulation of a sample in one ngspice process, which loads the kit's
+models and the cells once; ending a staircase early did not keep the figures (design failures, staircases
+ended early).
 
 ## Controller
 

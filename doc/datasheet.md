@@ -58,7 +58,7 @@ Only the loop model section below comes from the loop model.
 
 | Run | Contents | Commit |
 |---|---|---|
-| CI | clean-clone run of `.ci/run`, `signoff run` whole on each configuration | 38f4970 |
+| CI | clean-clone run of `.ci/run`, `signoff run` whole on each configuration | 1b6984c |
 | crossings | `make crossings`, each block's shortest bench, the no-load case and the start-up outside the CI corners | |
 | gatelevel | `make gatelevel`, the whole circuit with the synthesised controller on transistors at ss_hot | |
 | trim-temperature | `make trim-temperature`, the trim search at 25 C and the trip point at the kept code from -40 C to 125 C | e15c5d5 |
@@ -74,12 +74,12 @@ ripple, 445 ns of settling, 121 mV of start-up overshoot, 25.5 mV of droop and 6
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Mean VOUT error | 1 mA | 0.83 | 1.10 | 2.74 | mV | at most 25 | extracted | CI |
-| Mean VOUT error | 3 mA | 0.16 | 0.16 | 4.56 | mV | at most 25 | extracted | CI |
-| Mean VOUT error | 6 mA | 1.51 | 2.04 | 2.04 | mV | at most 25 | extracted | CI |
+| Mean VOUT error | 1 mA | 0.81 | 1.12 | 2.73 | mV | at most 25 | extracted | CI |
+| Mean VOUT error | 3 mA | 0.16 | 0.16 | 4.54 | mV | at most 25 | extracted | CI |
+| Mean VOUT error | 6 mA | 1.50 | 2.06 | 2.06 | mV | at most 25 | extracted | CI |
 | Steady ripple, peak to peak | 3 mA, 200 periods | 6.0 | 12.8 | 16.6 | mV | at most 45 (stretch 20) | extracted | CI |
 | Main-code span | 3 mA, 200 periods | 0 | 0 | 1 | units | at most 1 | extracted | CI |
-| Supply-noise ripple rise | 3 mA, 30 mV at 5 MHz on VIN | 1.1 | 5.9 | 5.9 | mV | at most 30 | extracted | CI |
+| Supply-noise ripple rise | 3 mA, 30 mV at 5 MHz on VIN | 1.0 | 6.0 | 6.0 | mV | at most 30 | extracted | CI |
 
 The mean error is the magnitude of the mean of VOUT less VREF. With the synthesised controller on
 transistors in place of the co-simulation view, ss_hot at 3 mA gives 9.6 mV of ripple, a span of one unit
