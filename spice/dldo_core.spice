@@ -30,7 +30,9 @@ xctrl vin_logic vss_logic CKD EN DEC
 * POWER ARRAY
 xarray vin_array vss_array vout_array
 + ON17 ON16 ON15 ON14 ON13 ON12 ON11 ON10 ON9
-+ ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0 power_array
++ ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0 sink power_array
+* Held low from the logic's VSS until the controller has a sink output
+rsink_off sink vss_logic 1
 
 * WIRE LOADS
 * Estimated at 0.15 fF/um of Metal2 over the floorplan: clock buffer beside the comparator,
@@ -58,4 +60,5 @@ xw_on3 ON3 VSS cparasitic C=8f
 xw_on2 ON2 VSS cparasitic C=7f
 xw_on1 ON1 VSS cparasitic C=6f
 xw_on0 ON0 VSS cparasitic C=5f
+xw_sink sink VSS cparasitic C=5f
 .ends dldo_core

@@ -64,7 +64,8 @@ VSUPPLY vin 0 {vdd}
 VGROUND vss 0 0
 VOUT vout 0 DC 0.9 AC 1
 {sources}
-XARRAY vin vss vout {ports} power_array
+VSINK sink 0 0
+XARRAY vin vss vout {ports} sink power_array
 
 * LOAD CAPACITOR ALONE
 VCAP cap 0 DC 0 AC 1
@@ -103,6 +104,14 @@ wrdata shift_off.txt i(vout)
 alter von0 dc = {vdd}
 dc vground 0 0.02 0.02
 wrdata shift_one.txt i(vout)
+
+* SINK AGAINST VOUT, EVERY UNIT OFF
+alter von0 dc = 0
+dc vout {sink_low} {sink_high} 0.01
+wrdata sink_off.txt i(vout)
+alter vsink dc = {vdd}
+dc vout {sink_low} {sink_high} 0.01
+wrdata sink_on.txt i(vout)
 .endc
 .end
 """
@@ -114,7 +123,7 @@ SPREAD = """model block: unit currents over mismatch
 VSUPPLY vin 0 {vdd}
 VOUT vout 0 0.9
 {sources}
-XARRAY vin 0 vout {ports} power_array
+XARRAY vin 0 vout {ports} 0 power_array
 
 .control
 set num_threads=1
@@ -127,11 +136,26 @@ echo "off = $&current"
 """
 
 
+SINK_SWEEP = (0.85, 1.15)
+
+
+def sink_curve(on, off):
+    """The sink's own current (A, drawn from VOUT) against VOUT, from sweeps with SINK high and low."""
+    if on.shape != off.shape or not np.allclose(on[:, 0], off[:, 0]):
+        raise measure.MeasureError("the sink sweeps differ")
+    current = off[:, 1] - on[:, 1]
+    if np.any(current <= 0):
+        raise measure.MeasureError("the sink draws no current from VOUT with SINK high")
+    return on[:, 0], current
+
+
 def power_array(folder, header, netlist, vdd):
-    """Unit current against VOUT and VIN, bleeder, threshold sensitivity and capacitances."""
+    """Unit current against VOUT and VIN, bleeder, sink current against VOUT, threshold sensitivity and
+    capacitances."""
     log = ngspice.run(folder, "array", ARRAY.format(
         header=header, netlist=netlist, vdd=vdd, sources=units_sources(vdd), ports=array_ports(),
-        vin_low=f"{vdd - 0.02:.4f}", vin_high=f"{vdd + 0.02:.4f}"))
+        vin_low=f"{vdd - 0.02:.4f}", vin_high=f"{vdd + 0.02:.4f}",
+        sink_low=SINK_SWEEP[0], sink_high=SINK_SWEEP[1]))
     folder = Path(folder)
     off = read_table(folder / "vout_off.txt", 2)
     one = read_table(folder / "vout_one.txt", 2)
@@ -150,6 +174,8 @@ def power_array(folder, header, netlist, vdd):
         if len(table) != points:
             raise measure.MeasureError(f"a sweep of {points} points gave {len(table)}")
 
+    sink_vout, sink = sink_curve(read_table(folder / "sink_on.txt", 2), read_table(folder / "sink_off.txt", 2))
+
     at_vref = np.argmin(np.abs(vout - VREF))
     slope = np.polyfit(vout[at_vref - 1:at_vref + 2], bleed[at_vref - 1:at_vref + 2], 1)[0]
     return {
@@ -159,6 +185,9 @@ def power_array(folder, header, netlist, vdd):
         "unit_sensitivity": (shift_unit[0] - shift_unit[-1]) / (shift_one[-1, 0] - shift_one[0, 0]),
         "bleed_current": float(np.interp(VREF, vout, bleed)),
         "bleed_conductance": float(slope),
+        "sink_vout": sink_vout,
+        "sink_current": sink,
+        "sink_at_vref": float(np.interp(VREF, sink_vout, sink)),
         "load_capacitance": printed(log, "c_load"),
         "array_capacitance": printed(log, "c_array"),
     }

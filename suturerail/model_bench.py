@@ -49,6 +49,12 @@ def save_corner(corner, path):
     Path(path).write_text(json.dumps(values, indent=1) + "\n")
 
 
+def save_sink(parts, path):
+    """The sink's current against VOUT, kept beside the corner for the loop model."""
+    values = {"vout": parts["sink_vout"].tolist(), "current": parts["sink_current"].tolist()}
+    Path(path).write_text(json.dumps(values, indent=1) + "\n")
+
+
 def load_corner(path):
     try:
         values = json.loads(Path(path).read_text())
@@ -131,6 +137,7 @@ def main():
         transistors = blocks.whole_circuit(folder, header, netlist, vdd)
         corner = corner_of(parts, vdd)
         save_corner(corner, folder / "corner.json")
+        save_sink(parts, folder / "sink.json")
         results = {**agreement(corner, transistors), **loop_figures(corner),
                    **stress_figures(corner, parts["unit_sensitivity"])}
     except (ngspice.SimulationError, measure.MeasureError, OSError, ValueError) as failure:
@@ -138,7 +145,7 @@ def main():
         return 1
 
     for name, value in parts.items():
-        if name in ("unit_vout", "unit_current", "unit_spread"):
+        if name in ("unit_vout", "unit_current", "unit_spread", "sink_vout", "sink_current"):
             continue
         print(f"{name} = {value:.6g}")
     print(f"unit_ua = {corner.unit(corner.vref) * 1e6:.6g}")

@@ -138,3 +138,33 @@ def test_steady_figures_add_the_time_means():
     assert figures["mean_units"] == pytest.approx(4.0, abs=0.01)
     assert figures["mean_vout"] == pytest.approx(0.902, abs=1e-4)
     assert figures["code_span"] == 0
+
+
+# SINK
+
+def test_sink_curve_of_known_tables():
+    # 2 mA at 0.9 V rising by 1 mA a volt, beside a 10 uA bleeder that the difference removes
+    on = blocks.read_table(CASES / "sink_on.txt", 2)
+    off = blocks.read_table(CASES / "sink_off.txt", 2)
+    vout, current = blocks.sink_curve(on, off)
+    assert vout[0] == pytest.approx(0.85) and vout[-1] == pytest.approx(1.15)
+    assert np.interp(0.9, vout, current) == pytest.approx(2e-3, rel=1e-4)
+    assert np.interp(1.1, vout, current) == pytest.approx(2.2e-3, rel=1e-4)
+
+
+def test_sink_curve_fails_with_the_states_swapped():
+    on = blocks.read_table(CASES / "sink_on.txt", 2)
+    off = blocks.read_table(CASES / "sink_off.txt", 2)
+    with pytest.raises(measure.MeasureError):
+        blocks.sink_curve(off, on)
+
+
+def test_sink_curve_fails_on_sweeps_that_differ():
+    on = blocks.read_table(CASES / "sink_on_short.txt", 2)
+    off = blocks.read_table(CASES / "sink_off.txt", 2)
+    with pytest.raises(measure.MeasureError):
+        blocks.sink_curve(on, off)
+    shifted = blocks.read_table(CASES / "sink_on.txt", 2)
+    shifted[:, 0] += 0.01
+    with pytest.raises(measure.MeasureError):
+        blocks.sink_curve(shifted, off)
