@@ -140,6 +140,40 @@ other phases, gives a ripple rise of 5.3, 1.8 and 2.8 mV against 3.0 mV at the C
 
 No block stops working at a crossing. vref_kick misses there as it does at every corner.
 
+### VOUT discharge sink
+
+The power array carries the discharge device that takes VOUT back down after a load release. It is an
+NMOS of 6.8 um (four fingers) from VOUT to VSS, driven from the array's last input, SINK, through two
+inverters of the unit driver's size, so SINK high turns it on and loads the controller like an ON line.
+Its current at ff_cold stays under three times its ss_hot current without a ballast, so it has none. It is
+drawn as one more slice of the same pitch and rails, left of unit 0 and beside the VSS pin. VSS comes up
+that slice's left edge on Metal2 for the sink, its second inverter and the bleeder, so the sink's current
+does not run along the Metal1 rail. The array grows to 1,980.2 um2.
+
+The controller has no sink output yet, so `spice/dldo_core.spice` holds SINK low from the logic's VSS
+branch and every loop bench runs as before. The startup bench at tt with the sink in the core gives
+0.16 mV of mean error, 445.3 ns of settling, 12.7 mV of ripple, a code span of 0 and 120 mV of overshoot,
+the figures of the table above.
+
+The figures below come from `signoff run signoff/power_array.toml` on the extracted array (DRC clean, LVS
+match), every unit off, VIN at the corner's own supply. The schematic gives the same currents to four
+digits and edges 2 to 7 ps faster.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| sink_current: sink at VOUT 0.9 V | 2.72 mA | 1.73 mA | 1.58 mA | 4.36 mA | 1.5 to 4.5 mA |
+| sink at VOUT 1.0 V | 2.77 mA | 1.75 mA | 1.61 mA | 4.46 mA | |
+| sink gate rise, 10 to 90 % | 33.8 ps | 42.8 ps | 48.1 ps | 24.6 ps | |
+| sink gate fall, 90 to 10 % | 28.3 ps | 37.2 ps | 42.0 ps | 21.3 ps | |
+| SINK to the sink gate, rise and fall | 67, 63 ps | 106, 99 ps | 102, 97 ps | 43, 42 ps | |
+
+At ss_hot the sink draws 1.59 mA at VOUT 0.925 V, and at ff_cold it is 2.76 times its ss_hot current. The
+off sink leaks from VOUT to VSS, on the bleeder's side, so the bleeder row counts it with the bleeder. It
+leaks 0.041 uA at ff and 125 C, against a bleeder margin of 12.4 uA there at 1.32 V. The bleeder row reads
+6.4 to 12.4 uA at the four corners, within 0.1 uA of the CI run's (`signoff sim signoff/dldo.toml array`,
+merged extracted array). The model bench keeps the sink's current against VOUT (0.85 to 1.15 V) in `sink.json`
+beside `corner.json`. The loop model does not use it until the controller drives the sink.
+
 ### Gate-level controller on transistors
 
 `make gatelevel` runs the whole circuit at ss_hot and 3 mA with the synthesised controller on sg13g2_stdcell
@@ -185,6 +219,7 @@ has its own model:
 | u(V) and du/dVIN, one unit | power array, DC sweep of VOUT from 0.6 to 1.1 V and of VIN by 20 mV either side |
 | s_i, the spread of the 18 units | power array with the kit's mismatch sections, fixed seed, each unit alone at 0.9 V |
 | I_bleed, G_bleed | power array with every unit off |
+| sink current against VOUT, kept for the model | power array, every unit off, DC sweep of VOUT from 0.85 to 1.15 V with SINK high and low |
 | dI/dVth for NBTI | power array, the unit gate raised 20 mV above ground |
 | C | the 1 nF cap_cmim at the corner plus the off array, AC at 1 MHz |
 | V_trip | comparator, trim array and clock buffer at the loop's trim code, VOUT staircase of 1 mV steps |

@@ -64,6 +64,7 @@ Only the loop model section below comes from the loop model.
 | trim-temperature | `make trim-temperature`, the trim search at 25 C and the trip point at the kept code from -40 C to 125 C | e15c5d5 |
 | startup, droop | `make startup` and `make droop` at tt, the traces of the plots below | 1ecbd2f |
 | flow | `make flow`, the controller through the stock OpenROAD flow, timed in OpenSTA at both Liberty corners | |
+| power array | `signoff run signoff/power_array.toml`, the extracted array with the sink slice, DRC and LVS | |
 
 A missed row is printed in bold with its figure and stands on the pending list. The startup and droop runs
 at tt, made before the moving turn mark went into the controller, gave 0.16 mV of mean error, 12.7 mV of
@@ -142,11 +143,20 @@ bleeder sinks more than the off array leaks, as the power array table shows.
 | Array current, 16 units on | VIN 1.1 V, VOUT 0.9 V, 125 C | 6.50 | 7.20 | 8.11 | mA | at least 6.0 | extracted | CI |
 | Bleeder current less off-array leakage | VOUT 0.9 V, -40 C | 6.4 | 7.9 | 10.6 | uA | at least 0 | extracted | CI |
 | Bleeder current less off-array leakage | VOUT 0.9 V, 125 C | 9.2 | 11.1 | 12.3 | uA | at least 0 | extracted | CI |
+| Sink current, SINK high | VOUT 0.9 V, every unit off | 1.58 | 2.72 | 4.36 | mA | 1.5 to 4.5 | extracted | power array |
+| Sink current, SINK high | VOUT 1.0 V, every unit off | 1.61 | 2.77 | 4.46 | mA | | extracted | power array |
+| Sink gate edge, 10 to 90 % | | 21.3 | | 48.1 | ps | | extracted | power array |
+| Off sink leakage | VOUT 0.9 V, 125 C | 0.0013 | 0.010 | 0.041 | uA | | extracted | power array |
 
 The array rows run at 1.1 V and at both temperatures at every corner, so ss_cold and ss_hot give the same
 figures. At ff_cold and its own 1.32 V one unit carries 1.144 mA at -40 C and 1.110 mA at 125 C (CI run).
 At ff, 125 C the 16 units give 17.57 mA at 1.32 V and 8.11 mA at 1.10 V, with a bleeder margin of 12.3 and
 12.9 uA (crossings run).
+
+The sink is an NMOS from VOUT to VSS behind two inverters of the unit driver's size, switched by the
+array's SINK input, which the core holds low until the controller drives it. The sink rows run at the
+corner's own supply and temperature, so the minimum is at ss_hot and the maximum at ff_cold, 2.76 times the
+minimum. The off sink leaks on the bleeder's side and is counted with it in the bleeder rows.
 
 ## Comparator and trim
 
@@ -236,7 +246,7 @@ Each drawn block passes its own configuration with zero DRC errors and an LVS ma
 |---|---|
 | comparator | 12,903 um2 |
 | offset_trim | 816.86 um2 |
-| power_array | 1,920.1 um2 |
+| power_array | 1,980.2 um2, with the sink slice (power array run) |
 
 ![Comparator layout](comparator_layout.png)
 
@@ -248,4 +258,4 @@ Each drawn block passes its own configuration with zero DRC errors and an LVS ma
 
 ![Power array layout](power_array_layout.png)
 
-*Power array with its gate drivers and bleeder, from its Magic script.*
+*Power array with its gate drivers, bleeder and the sink slice at the left end, from its Magic script.*
