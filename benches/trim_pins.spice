@@ -1,10 +1,11 @@
-* The trim search on the nominal schematic gives s = -1 at tt, ss_cold and
-* ff_cold and s = 0 at ss_hot, the only corner hotter than 100 C.
+* The production trim search on the drawn nominal comparator and trim array
+* gives s = -1 at tt and ss_hot and s = -2 at ss_cold and ff_cold, the two
+* corners at -40 C, so the code follows the temperature.
 vtrim4 trim4_source 0 0
 vtrim3 trim3_source 0 0
 vtrim2 trim2_source 0 0
-vtrim1 trim1_source 0 0
-btrim0 trim0_source 0 v = temper > 100 ? 0 : {vdd}
+btrim1 trim1_source 0 v = temper < 0 ? {vdd} : 0
+btrim0 trim0_source 0 v = temper < 0 ? 0 : {vdd}
 rtrim4 trim4_source trim4 1k
 rtrim3 trim3_source trim3 1k
 rtrim2 trim2_source trim2 1k

@@ -82,8 +82,23 @@ match: comparator (12,903 um2, decision_time at most 0.8 ns on the block alone),
 trim_idle_balance) and power_array (1920.1 um2, array_current on the extracted layout). Every row not met
 stands in `signoff/pending` with its reason: recovery at ss_cold, vref_kick at every corner and flow_setup.
 
-The loop runs pick the trim code found on the nominal schematic before the blocks were drawn (-1 at tt,
-ss_cold and ff_cold, 0 at ss_hot).
+The loop benches set the trim code that the production search (`suturerail/trim.py`) finds on the drawn
+nominal comparator and trim array at each corner, through the extracted comparator and trim array and the
+schematic clock buffer (`signoff sim signoff/dldo.toml offset --corner C --samples 0`, at commit a1cf85b).
+The code follows the temperature in `benches/trim_pins.spice`, so a crossing at 125 C takes the code of
+ss_hot and one at -40 C the code of ss_cold and ff_cold.
+
+| Nominal trim search | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| kept code | -1 | -2 | -1 | -2 |
+| untrimmed trip point | 1.625 mV | 1.375 mV | 1.125 mV | 1.875 mV |
+| trimmed trip point | 0.375 mV | 0.125 mV | 0.125 mV | 0.625 mV |
+| margin at the correcting end | 14.5 mV | 9.5 mV | 13.5 mV | 15.5 mV |
+| step between the bracketing codes | 1.25 mV | 0.75 mV | 0.5 mV | 1.25 mV |
+| simulations, CPU time | 9, 20.4 s | 10, 26.1 s | 10, 28.7 s | 9, 20.9 s |
+
+Before, the loop runs took the codes found on the nominal schematic before the blocks were drawn (-1 at
+tt, ss_cold and ff_cold, 0 at ss_hot).
 
 ### Crossings
 
