@@ -108,19 +108,21 @@ class RunRule:
     n. lockout keeps full rate off after each full-rate reversal until that many
     runs in a row end short of 2K. sink arms the discharge sink after a
     full-rate descent has reached n = 0 and DEC is still low, and the first high
-    decision releases it with nothing taken back. end_take_back takes units
+    decision releases it with nothing taken back; release_wait adds that many
+    equal decisions before the first step after the release. end_take_back takes units
     back also where the run's last edge moved n to 0 or 16; by default n at
     either end takes nothing back."""
 
     def __init__(self, k=3, full_rate=True, share=None, per_edge=False, soft_start=(), first_share=1.0,
-                 lockout=0, sink=False, end_take_back=False):
+                 lockout=0, sink=False, end_take_back=False, release_wait=0):
         if k < 1:
             raise ValueError("K must be at least 1")
         if share is not None and not 0 < share <= 1:
             raise ValueError("the take-back share must lie in (0, 1]")
-        if not 0 <= first_share <= 1 or any(count < 1 for count in soft_start) or lockout < 0:
+        if not 0 <= first_share <= 1 or any(count < 1 for count in soft_start) or lockout < 0 or release_wait < 0:
             raise ValueError("soft-start counts must be positive, first_share in [0, 1], lockout not negative")
-        if (share is not None or per_edge or soft_start or lockout or sink or end_take_back) and not full_rate:
+        if (share is not None or per_edge or soft_start or lockout or sink or end_take_back or release_wait) \
+                and not full_rate:
             raise ValueError("the transient rules need the 2K rule")
         if per_edge and share is None:
             raise ValueError("a take-back an edge needs a share")
@@ -128,7 +130,7 @@ class RunRule:
         self.share, self.per_edge = share, per_edge
         self.soft_start, self.first_share = tuple(soft_start), first_share
         self.lockout, self.use_sink = lockout, sink
-        self.end_take_back = end_take_back
+        self.end_take_back, self.release_wait = end_take_back, release_wait
         self.reset()
 
     def reset(self, enable=False):
@@ -170,7 +172,7 @@ class RunRule:
             self.streak, self.owed, self.landed = 1, 0, False
             if self.sink:
                 # The releasing edge takes nothing back, so the descent is not re-added into no load.
-                self.sink, self.run, self.added = False, 1, 0
+                self.sink, self.run, self.added = False, 1 - self.release_wait, 0
                 return 0
             if self.locked and self.calm >= self.lockout:
                 self.locked = False

@@ -343,6 +343,12 @@ def test_sink_arms_after_a_full_rate_descent_and_a_high_decision_releases_it():
     assert [on for _, on in trace] == [False] * 8 + [True, True, False, False, False]
 
 
+def test_release_wait_delays_the_first_step_after_the_release():
+    controller = preset(rule(share=0.5, sink=True, release_wait=3), 4)
+    trace = sinks(controller, [0] * 10 + [1] * 6)
+    assert [units for units, _ in trace][10:] == [2, 2, 2, 2, 2, 3]
+
+
 def test_sink_stays_off_after_a_k_cadence_descent_and_en_clears_it():
     controller = preset(rule(sink=True), 1)
     assert not any(on for _, on in sinks(controller, [0] * 20))
@@ -354,7 +360,8 @@ def test_sink_stays_off_after_a_k_cadence_descent_and_en_clears_it():
 
 def test_bad_rules_fail():
     for options in ({"share": 0.0}, {"share": 1.5}, {"per_edge": True}, {"soft_start": (10, 0)},
-                    {"first_share": 2.0}, {"lockout": -1}, {"sink": True, "full_rate": False}):
+                    {"first_share": 2.0}, {"lockout": -1}, {"sink": True, "full_rate": False},
+                    {"release_wait": -1}):
         with pytest.raises(ValueError):
             model.RunRule(**options)
 
