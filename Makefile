@@ -212,7 +212,8 @@ rules-blocks: all
 	  signoff sim signoff/dldo.toml model --corner $$2 --at vdd=$$3 --out $(RULES_FAR)/runs/$$1 \
 	    > $(RULES_FAR)/$$1.log 2>&1 || { tail -5 $(RULES_FAR)/$$1.log; exit 1; }; \
 	  mkdir -p $(RULES_FAR)/$$1; \
-	  cp $(RULES_FAR)/runs/$$1/spec/model/$$2_vdd_$$3/corner.json $(RULES_FAR)/$$1/ || exit 1; \
+	  cp $(RULES_FAR)/runs/$$1/spec/model/$$2_vdd_$$3/corner.json $(RULES_FAR)/runs/$$1/spec/model/$$2_vdd_$$3/sink.json \
+	    $(RULES_FAR)/$$1/ || exit 1; \
 	done
 
 rules:

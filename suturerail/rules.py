@@ -1,4 +1,5 @@
 import argparse
+import json
 import multiprocessing
 import sys
 from dataclasses import replace
@@ -20,35 +21,31 @@ RULES = {
     "today": {},
     "half": {"share": 0.5},
     "three quarters": {"share": 0.75},
-    "half, an edge": {"share": 0.5, "per_edge": True},
     "lock-out": {"lockout": 4},
     "half, end": {"share": 0.5, "end_take_back": True},
     "half an edge, end": {"share": 0.5, "per_edge": True, "end_take_back": True},
     "half, end, soft all": {"share": 0.5, "end_take_back": True, "soft_start": SOFT, "first_share": 1.0},
     "half, end, soft half": {"share": 0.5, "end_take_back": True, "soft_start": SOFT, "first_share": 0.5},
+    "half, end, soft all, wait": {"share": 0.5, "end_take_back": True, "soft_start": SOFT, "first_share": 1.0,
+                                  "release_wait": 3},
     "half an edge, end, soft all": {"share": 0.5, "per_edge": True, "end_take_back": True, "soft_start": SOFT,
                                     "first_share": 1.0},
-    "half an edge, end, soft half": {"share": 0.5, "per_edge": True, "end_take_back": True, "soft_start": SOFT,
-                                     "first_share": 0.5},
 }
 
 
 def candidates():
     for name, options in RULES.items():
-        yield name, options
+        if "release_wait" not in options:  # a wait after the sink's release needs the sink
+            yield name, options
         yield f"{name} + sink", {**options, "sink": True}
 
 
 # DISCHARGE SINK ESTIMATE
-# NMOS with its gate at VIN and a 0.40 V threshold at tt. At the other corners
-# the threshold moves by 50 mV with the process and by -1 mV/K, and the gain
-# factor by 10 % with the process and as T^-1.5 with mobility. These are
-# textbook figures, not the kit's; the drawn slice's block run replaces them.
-# The device is sized for 2 mA at its strongest point (ff_cold, 1.32 V, VOUT at
-# VREF), which leaves about 1 mA at tt and 0.5 mA at ss_hot. Sized for 2 mA at
-# tt it carries 4 mA at ff_cold, and the release then pulls VOUT 40 mV under
-# VREF in one period, the climb that follows adds a unit, and VOUT waits on the
-# bleeder above the band for microseconds.
+# For a corner with no block run of the drawn sink. NMOS with its gate at VIN
+# and a 0.40 V threshold at tt; at the other corners the threshold moves by
+# 50 mV with the process and by -1 mV/K, and the gain factor by 10 % with the
+# process and as T^-1.5 with mobility. These are textbook figures, not the
+# kit's. The same law moves a drawn sink's block run to the other supply.
 SINK_CURRENT = 2e-3
 SINK_THRESHOLD = 0.40
 SINK_PROCESS = {"tt": (0.0, 1.0, 25.0), "ss_cold": (0.05, 0.9, -40.0), "ss_hot": (0.05, 0.9, 125.0),
@@ -62,7 +59,29 @@ def sink_device(name, vin):
     return model.sink_estimate(vin, threshold, scale * ((temperature + 273.15) / 298.15) ** -1.5)
 
 
-def with_sink(corner, name):
+def drawn_sink(folder):
+    """The drawn sink's block run (sink.json beside corner.json), or None where the folder holds none."""
+    path = Path(folder) / "sink.json"
+    if not path.exists():
+        return None
+    try:
+        values = json.loads(path.read_text())
+        return np.asarray(values["vout"], dtype=float), np.asarray(values["current"], dtype=float)
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: {error!r}") from None
+
+
+def with_sink(corner, name, drawn=None, drawn_vin=None):
+    """The corner with the drawn sink, moved from drawn_vin to the corner's VIN by the square law where
+    the block run is at another supply, or with the estimate where there is no block run. The block run
+    sweeps VOUT from 0.85 to 1.15 V, and the model holds its end values outside that range."""
+    if drawn is not None:
+        vout, current = drawn
+        if drawn_vin is not None and abs(drawn_vin - corner.vin) > 1e-6:
+            here = sink_device(name, corner.vin)
+            there = sink_device(name, drawn_vin)
+            current = current * np.interp(corner.vref, *here) / np.interp(corner.vref, *there)
+        return replace(corner, sink_vout=vout, sink_current=current)
     sized_vout, sized = sink_device(*SINK_SIZED)
     vout, current = sink_device(name, corner.vin)
     gain = SINK_CURRENT / np.interp(corner.vref, sized_vout, sized)
@@ -73,19 +92,30 @@ def with_sink(corner, name):
 
 def read_points(near, far):
     """Each corner at the CI supply from near/NAME/corner.json and at the far end of the VIN range from
-    far/NAME_VVV/corner.json (VVV the supply in units of 10 mV, 110 or 132)."""
-    points = {}
+    far/NAME_VVV/corner.json (VVV the supply in units of 10 mV, 110 or 132), and where each point's sink
+    comes from."""
+    points, sources = {}, {}
     for name in CORNERS:
         base = model_bench.load_corner(Path(near) / name / "corner.json")
-        points[(name, base.vin)] = with_sink(base, name)
+        drawn = drawn_sink(Path(near) / name)
+        points[(name, base.vin)] = with_sink(base, name, drawn)
+        sources[(name, base.vin)] = "drawn" if drawn is not None else "estimate"
         for vin in FAR_VIN[name]:
-            other = model_bench.load_corner(Path(far) / f"{name}_{round(vin * 100)}" / "corner.json")
+            folder = Path(far) / f"{name}_{round(vin * 100)}"
+            other = model_bench.load_corner(folder / "corner.json")
             if abs(other.vin - vin) > 1e-6:
                 raise measure.MeasureError(f"the {name} run at {vin} V holds VIN = {other.vin} V")
             # The block run's 10 to 90 % window can reach the next CLK edge at high VIN (2.8 ns at ss_hot,
             # 1.32 V, where the trace rises in under 0.1 ns), so the unit rise is the CI corner's.
-            points[(name, vin)] = with_sink(replace(other, unit_rise=base.unit_rise), name)
-    return points
+            other = replace(other, unit_rise=base.unit_rise)
+            own = drawn_sink(folder)
+            if own is not None:
+                points[(name, vin)] = with_sink(other, name, own)
+                sources[(name, vin)] = "drawn"
+            else:
+                points[(name, vin)] = with_sink(other, name, drawn, base.vin)
+                sources[(name, vin)] = f"drawn at {base.vin:.2f} V, square law" if drawn is not None else "estimate"
+    return points, sources
 
 
 def stepped_corner(points, name):
@@ -325,19 +355,20 @@ def point_name(point):
     return f"{point[0]} {point[1]:.2f} V"
 
 
-def write_tables(points, results, path):
+def write_tables(points, sources, results, path):
     lines = ["<!-- Generated by `make rules` (python3 -m suturerail.rules); edit the generator, not this file. -->",
              "", "# Transient rules on the loop model", ""]
     lines += ["Loop-model figures at the block parameters of each corner at its CI supply and at the far end "
               "of the VIN range (the model bench's block runs at that supply, with the CI corner's unit rise). "
               "Steady loads, start-ups and the disturbance grid run with the comparator noise on and fixed "
-              "seeds, the load steps with it off. The discharge sink is a square-law estimate sized for 2 mA "
-              "at ff_cold and 1.32 V. Times in ns, voltages in mV, each the worst over the corners, supplies, "
+              "seeds, the load steps with it off. The discharge sink is the drawn slice's block run where "
+              "the model bench left one (sink.json), moved to the other supply by the square law where only "
+              "the CI supply has one, else a square-law estimate sized for 2 mA at ff_cold and 1.32 V. Times in ns, voltages in mV, each the worst over the corners, supplies, "
               "loads and the ten phases of a step against the clock.", "",
               "Rules: today's one-unit take-back; a share (half, three quarters) of the units that the run's "
               "own steps moved, at once or one an edge; lock-out of full rate after a full-rate reversal until "
               "four runs in a row end short of 2K; end, a take-back also where the run's last edge took n to 0 "
-              "or 16; soft, 10, 10 and 5 high decisions before the first three units after EN, then K, no full "
+              "or 16; wait, 2K equal decisions instead of K before the first step after the sink's release; soft, 10, 10 and 5 high decisions before the first three units after EN, then K, no full "
               "rate until the first reversal, which takes back all or half of n; sink, the discharge sink.", "",
               f"Targets: recovery after the 2 to 4 mA step under {ns(RECOVERY_TARGET)} ns; start-up overshoot "
               f"at most {mv(OVERSHOOT_TARGET)} mV at 3 mA and at no load at ff_cold; settle at 3 mA within "
@@ -345,6 +376,10 @@ def write_tables(points, results, path):
               f"within {mv(BAND)} mV; release from 6 mA to 0 back within {mv(BAND)} mV (100 ns running mean) "
               f"within {ns(RELEASE_TARGET)} ns; steady span at most 1 and ripple at 3 mA at most "
               f"{mv(RIPPLE_TARGET)} mV; every start at mode one (span at most 1 over the last {WINDOW} periods).",
+              "", "Sink at each point: " + ", ".join(
+                  f"{point_name(point)} {sources[point]} "
+                  f"({np.interp(corner.vref, corner.sink_vout, corner.sink_current) * 1e3:.2f} mA at VREF)"
+                  for point, corner in points.items()) + ".",
               "", "## Summary over every corner and supply", ""]
     header = ("| Rule | recovery 2 to 4, 4 to 2 | droop | start-up overshoot 3 mA | no-load start ff_cold, "
               "overshoot and mean error | settle 3 mA | release 6 to 0 | ripple, span | VIN step span | "
@@ -415,9 +450,9 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     try:
-        points = read_points(args.near, args.far)
+        points, sources = read_points(args.near, args.far)
         results = search(points, args.jobs)
-        write_tables(points, results, args.table)
+        write_tables(points, sources, results, args.table)
     except (measure.MeasureError, OSError, ValueError) as failure:
         print(f"rules: {failure}", file=sys.stderr)
         return 1

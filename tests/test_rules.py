@@ -34,7 +34,8 @@ def write_points(folder, far_rise=0.05e-9):
 
 def test_points_read_both_supplies_with_the_ci_unit_rise(tmp_path):
     near, far = write_points(tmp_path, far_rise=2.8e-9)
-    points = rules.read_points(near, far)
+    points, sources = rules.read_points(near, far)
+    assert set(sources.values()) == {"estimate"}
     assert sorted(points) == sorted([("tt", 1.2), ("tt", 1.1), ("tt", 1.32), ("ss_cold", 1.1), ("ss_cold", 1.32),
                                      ("ss_hot", 1.1), ("ss_hot", 1.32), ("ff_cold", 1.32), ("ff_cold", 1.1)])
     assert points[("ss_hot", 1.32)].unit_rise == pytest.approx(0.05e-9)
@@ -73,6 +74,26 @@ def test_sink_estimate_is_2ma_at_ff_cold_and_weakest_at_ss_hot():
     # Square law: 4.07 and 1.03 mA at ff_cold and ss_hot for 2 mA at tt.
     assert current["tt"] == pytest.approx(2e-3 * 2e-3 / 4.07e-3, rel=0.01)
     assert current["ss_hot"] == pytest.approx(2e-3 * 1.03e-3 / 4.07e-3, rel=0.01)
+
+
+def test_drawn_sink_beside_the_corner_replaces_the_estimate(tmp_path):
+    near, far = write_points(tmp_path)
+    (near / "tt" / "sink.json").write_text('{"vout": [0.85, 1.15], "current": [2.7e-3, 2.8e-3]}')
+    points, sources = rules.read_points(near, far)
+    assert points[("tt", 1.2)].unit(0.9) == pytest.approx(0.5e-3)
+    drawn = points[("tt", 1.2)]
+    assert np.interp(1.0, drawn.sink_vout, drawn.sink_current) == pytest.approx(2.75e-3, rel=1e-9)
+    assert sources[("tt", 1.2)] == "drawn" and sources[("ss_hot", 1.1)] == "estimate"
+    # At the other supplies the drawn curve moves by the square law: (1.32 - 0.4)^2 / (1.2 - 0.4)^2 at 1.32 V.
+    high = points[("tt", 1.32)]
+    assert np.interp(0.9, high.sink_vout, high.sink_current) == pytest.approx(2.7167e-3 * 0.92 ** 2 / 0.8 ** 2,
+                                                                               rel=1e-3)
+    low = points[("tt", 1.1)]
+    assert np.interp(0.9, low.sink_vout, low.sink_current) < 2.7e-3
+    assert sources[("tt", 1.32)] == "drawn at 1.20 V, square law"
+    (near / "tt" / "sink.json").write_text('{"vout": [0.85, 1.15]}')
+    with pytest.raises(measure.MeasureError):
+        rules.read_points(near, far)
 
 
 # FIGURES

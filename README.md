@@ -187,7 +187,7 @@ off sink leaks from VOUT to VSS, on the bleeder's side, so the bleeder row count
 leaks 0.041 uA at ff and 125 C, against a bleeder margin of 12.4 uA there at 1.32 V. The bleeder row reads
 6.4 to 12.4 uA at the four corners, within 0.1 uA of the CI run's (`signoff sim signoff/dldo.toml array`,
 merged extracted array). The model bench keeps the sink's current against VOUT (0.85 to 1.15 V) in `sink.json`
-beside `corner.json`. The loop model does not use it until the controller drives the sink.
+beside `corner.json`, and the transient-rule search below takes it from there.
 
 ### Gate-level controller on transistors
 
@@ -316,55 +316,57 @@ definitions and targets are at its head). Each candidate sees steady loads of 0 
 4, 4 to 2 and 6 to 0 mA at ten phases of the step against the clock, start-ups from EN at 0, 3 and 6 mA,
 the VIN step from 1.10 to 1.32 V and back at 3 mA, and a grid of 48 disturbed starts (codes 2 to 14, VOUT
 30 to 100 mV off VREF, 1 to 5 mA) at each of the nine corner and supply points and at the VIN-step
-condition of each corner. The committed table was run on the block parameters of the clean-clone CI run
-at 1b6984c (tt at 1.20 V, ss_cold and ss_hot at 1.10 V, ff_cold at 1.32 V) and on model-bench runs of the
-same design at the other end of the VIN range (tt at 1.10 and 1.32 V, ss_cold and ss_hot at 1.32 V,
-ff_cold at 1.10 V). It took 17.3 CPU minutes on two processes.
+condition of each corner.
+
+The committed table was run on the block parameters of the clean-clone CI run at 1b6984c (tt at 1.20 V,
+ss_cold and ss_hot at 1.10 V, ff_cold at 1.32 V) and on model-bench runs of the same design at the other
+end of the VIN range (tt at 1.10 and 1.32 V, ss_cold and ss_hot at 1.32 V, ff_cold at 1.10 V). Those runs
+predate `sink.json`, so the sink at the CI points is the drawn slice's current at VOUT 0.9 and 1.0 V from
+the array table above, held flat outside, and at the other supply it is moved by the square law. The run
+took 20.6 CPU minutes on two processes.
 
 We recommend the half take-back at once, also where the run's last edge took n to 0, with the soft start
 (10, 10 and 5 high decisions before the first three units, then K, no full rate before the first
-reversal, which takes back all of n) and the discharge sink. It is the only candidate that meets every
-target:
+reversal, which takes back all of n), and the discharge sink, after whose release the first step of n
+needs 2K equal decisions instead of K. It is the only candidate that meets every target:
 
 | Figure, worst over the nine points | Recommended rule | Today's rule | Target |
 |---|---|---|---|
 | recovery after 2 to 4 mA | 194 ns (tt, 1.10 V) | 252 ns | under 200 ns |
 | recovery at the CI points (tt, ss_cold, ss_hot, ff_cold) | 120, 127, 174, 53 ns | 170, 188, 212, 53 ns | |
-| recovery after 4 to 2 mA, recorded | 224 ns | 468 ns | |
+| recovery after 4 to 2 mA, recorded | 227 ns | 468 ns | |
 | droop, 2 to 4 mA | 63.4 mV | 63.4 mV | 110 mV |
 | start-up overshoot at 3 mA | 41.0 mV (ff_cold, 1.32 V) | 221.3 mV | 50 mV |
 | no-load start at ff_cold: overshoot, mean error over the last 100 periods | 34.3 mV, 19.4 mV | 325.6 mV, 273.9 mV | 50 mV, 25 mV |
 | start-up settle at 3 mA | 661 ns | 429 ns | 1000 ns |
-| release from 6 mA to 0, back within 25 mV | 582 ns (ss_hot, 1.10 V) | not back in 3000 ns | 1000 ns |
+| release from 6 mA to 0, back within 25 mV | 352 ns (ss_hot, 1.10 V) | not back in 3000 ns | 1000 ns |
 | steady ripple, code span, 0 to 6 mA | 37.4 mV, 1 | 37.4 mV, 1 | 45 mV at 3 mA, 1 |
 | code span after the VIN step up and back | 1 | 5 at ss_hot | 1 |
 | starts that miss mode one | 0 of 651 | 9 of 651 | 0 |
 
-The margins are thin in three places. Recovery after the 2 to 4 mA step is 194 ns at tt and 1.10 V, where the
-take-back lands one unit short and the K step that follows leaves the narrow band of a small ripple, and
-174 ns at ss_hot. The no-load start at ss_cold and 1.32 V keeps a mean error of 24.7 mV, and at
-ff_cold its 100 ns running mean is back within 25 mV only after 1006 ns, because only the bleeder brings
-the 34 mV overshoot down.
+The margins are thin in three places. Recovery after the 2 to 4 mA step is 194 ns at tt and 1.10 V, where
+the take-back lands one unit short and the K step that follows leaves the narrow band of a small ripple,
+and 174 ns at ss_hot. The no-load start at ss_cold and 1.32 V keeps a mean error of 24.7 mV. At ff_cold
+the no-load start's 100 ns running mean is back within 25 mV only after 1006 ns, because only the bleeder
+brings the 34 mV overshoot down.
 
 What the other candidates miss:
 
 - Today's rule keeps B11. After the VIN step at ss_hot n swings from 0 to 5, and 9 of the 48 grid starts
-  on the 1.32 V unit with the 1.10 V delays end in that cycle (12 with the sink).
+  on the 1.32 V unit with the 1.10 V delays end in that cycle.
 - Half without the end take-back recovers from 4 to 2 mA in 331 ns, because a descent that reaches 0
   takes nothing back and the climb from 0 overshoots again.
-- Three quarters overcorrects (395 ns after 2 to 4 mA), and a half taken one unit an edge is slower (231
-  ns), since the loop keeps deciding during the take-back.
+- Three quarters overcorrects (395 ns after 2 to 4 mA), and a half taken back one unit an edge is slower
+  (231 ns), since the loop keeps deciding during the take-back.
 - The lock-out ends the second cycle too, but the K cadence after each full-rate reversal recovers in 232
-  ns, and with no full-rate descent at start-up it overshoots 298 mV at 3 mA and never arms the sink.
+  ns, and it overshoots 298 mV at 3 mA from EN.
 - A soft start whose first reversal takes back half of n overshoots 61.7 mV at no load at ff_cold, and
   every rule without the soft start overshoots 93 mV or more at 3 mA.
 - Without the sink a 6 to 0 mA release stays high for the whole 3 us after the step.
-
-The sink must not be much stronger than 2 mA at ff_cold. Sized for 2 mA at tt, the square-law estimate
-carries 4 mA at ff_cold and 1.32 V; one of the ten release phases then pulls VOUT 43 mV under VREF, the
-climb that follows adds a unit, and VOUT stays more than 25 mV high for about 3 us (model release runs
-with that sizing). The committed estimate is therefore sized for 2 mA at ff_cold and 1.32 V, which
-leaves about 1 mA at tt and 0.5 mA at ss_hot. The drawn slice's block run replaces the estimate.
+- With the sink but without the wait, the release misses at tt (1450 ns at 1.20 V, 2814 ns at 1.32 V)
+  and at ss_cold and 1.32 V (2996 ns). There the sink pulls VOUT about 20 mV under VREF in the period
+  before its release, three high decisions add a unit, and VOUT then sits about 36 mV high on the bleeder.
+  The wait costs 21 ns of recovery after 4 to 2 mA at tt, where that descent also arms the sink.
 
 Cost in the RTL. Today the arc moves by at most one unit at the head or the tail on each edge, besides the
 dither pair, so each arc flip-flop's next state depends on its neighbours alone.
@@ -373,29 +375,30 @@ dither pair, so each arc flip-flop's next state depends on its neighbours alone.
   bit then needs a comparison with the take-back count over about ten positions, a wider shift-and-join
   than today's, in the state path whose select slack is already negative (-0.108 ns at the slow Liberty
   corner). It also needs a counter of the run's own steps (four bits) and a halving, which is wiring.
-- A take-back one unit an edge keeps today's datapath. It adds a three-bit count of units still owed, but
+- A take-back one unit an edge keeps today's datapath and adds a three-bit count of units still owed, but
   it misses the recovery target (231 ns).
 - The end take-back is one flag, set when the last edge moved n.
 - The soft start needs a count to 10 (the run counter widened to four bits), a two-bit index and a flag.
   Its first take-back of all of n clears the arc and n on one edge, which is a synchronous clear and not a
   shift. Half of n would need the wider shift.
 - The lock-out is a flag and a two-bit count of short runs, with no datapath change.
-- The sink is an armed flag and a landed flag, with a gate pulse that each CKD edge renews, cleared by EN,
-  and one more slice in the power array.
+- The sink is an armed flag and a landed flag, with a gate pulse that each CKD edge renews and that EN
+  clears. The wait after its release is a restart of the run count one K lower, which needs the run
+  counter's fourth bit.
 
-What was not run: no rule has been tried in the RTL or on transistors. The sink is an estimate. The model
-does not reproduce B1: with today's rule its worst recovery at ss_cold after the 2 to 4 mA step is 188 ns
-(n climbs from 4 to 11 where 8 are needed, and the descent leaves it at 7), against 240.8 ns on
-transistors, so the transistor runs must confirm the recommended rule's recovery. The model reproduces
-B11 only with the loop delays of 1.10 V at the 1.32 V unit, as the VIN-step bench runs, since its
-co-simulation view keeps the Liberty delays of the supply it starts from; with the block runs' own delays
-at 1.32 V none of the grid starts leaves mode one under any rule. The load steps run with the comparator
-noise off, as the transistors do, because with it on a single noise-driven excursion of the steady cycle
-outside the band of the last periods reads as a recovery of up to 980 ns. The recovery band is taken over
-the last 200 periods instead of 100, for the same reason at ss_cold, where the mode-one cycle moves n by
-one unit every 40 to 80 periods. At ss_hot and 1.32 V the model bench's unit rise reads 2.8 ns, because
-its 10 to 90 % window reaches the next CLK edge while the trace rises in under 0.1 ns, so the search takes
-the unit rise of the CI corner at the other supply.
+What was not run: no rule has been tried in the RTL or on transistors, and the sink's curve below VOUT 0.85
+V and at the far supplies is not a block run. The model does not reproduce B1: with today's rule its worst
+recovery at ss_cold after the 2 to 4 mA step is 188 ns (n climbs from 4 to 11 where 8 are needed, and the
+descent leaves it at 7), against 240.8 ns on transistors, so the transistor runs must confirm the
+recommended rule's recovery. The model reproduces B11 only with the loop delays of 1.10 V at the 1.32 V
+unit, as the VIN-step bench runs, since its co-simulation view keeps the Liberty delays of the supply it
+starts from; with the block runs' own delays at 1.32 V no grid start leaves mode one under any rule. The
+load steps run with the comparator noise off, as the transistors do, because with it on a single
+noise-driven excursion of the steady cycle outside the band of the last periods reads as a recovery of up
+to 980 ns. The recovery band is taken over the last 200 periods instead of 100, for the same reason at
+ss_cold, where the mode-one cycle moves n by one unit every 40 to 80 periods. At ss_hot and 1.32 V the
+model bench's unit rise reads 2.8 ns, because its 10 to 90 % window reaches the next CLK edge while the
+trace rises in under 0.1 ns, so the search takes the unit rise of the CI corner at the other supply.
 
 ### CPU time
 
@@ -563,7 +566,7 @@ Longer runs stay outside CI, with their figures under Results or in the datashee
 | `make trim-temperature` | the trim search at 25 C on 20 samples at tt, then each sample at its kept code at -40, 25 and 125 C | about 28 min |
 | `make droop` | the droop bench at tt and its plot, `doc/droop_tt.png` | about 6 min |
 | `make rules-blocks` | the model bench at the far end of the VIN range (tt at 1.10 and 1.32 V, ss_cold and ss_hot at 1.32 V, ff_cold at 1.10 V), into build/rules | about 25 min |
-| `make rules` | the transient-rule search on the loop model, `doc/transient_rules.md`, from the model bench's folders of a whole `signoff run` and build/rules | about 18 min on two processes |
+| `make rules` | the transient-rule search on the loop model, `doc/transient_rules.md`, from the model bench's folders of a whole `signoff run` and build/rules | about 21 min on two processes |
 
 `make plots` redraws `doc/startup_tt.png` and `doc/droop_tt.png` from the run folders that `make startup`
 and `make droop` leave, and `doc/ripple_load.png` from the model bench's folders of a whole `signoff run`

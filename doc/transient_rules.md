@@ -2,40 +2,39 @@
 
 # Transient rules on the loop model
 
-Loop-model figures at the block parameters of each corner at its CI supply and at the far end of the VIN range (the model bench's block runs at that supply, with the CI corner's unit rise). Steady loads, start-ups and the disturbance grid run with the comparator noise on and fixed seeds, the load steps with it off. The discharge sink is a square-law estimate sized for 2 mA at ff_cold and 1.32 V. Times in ns, voltages in mV, each the worst over the corners, supplies, loads and the ten phases of a step against the clock.
+Loop-model figures at the block parameters of each corner at its CI supply and at the far end of the VIN range (the model bench's block runs at that supply, with the CI corner's unit rise). Steady loads, start-ups and the disturbance grid run with the comparator noise on and fixed seeds, the load steps with it off. The discharge sink is the drawn slice's block run where the model bench left one (sink.json), moved to the other supply by the square law where only the CI supply has one, else a square-law estimate sized for 2 mA at ff_cold and 1.32 V. Times in ns, voltages in mV, each the worst over the corners, supplies, loads and the ten phases of a step against the clock.
 
-Rules: today's one-unit take-back; a share (half, three quarters) of the units that the run's own steps moved, at once or one an edge; lock-out of full rate after a full-rate reversal until four runs in a row end short of 2K; end, a take-back also where the run's last edge took n to 0 or 16; soft, 10, 10 and 5 high decisions before the first three units after EN, then K, no full rate until the first reversal, which takes back all or half of n; sink, the discharge sink.
+Rules: today's one-unit take-back; a share (half, three quarters) of the units that the run's own steps moved, at once or one an edge; lock-out of full rate after a full-rate reversal until four runs in a row end short of 2K; end, a take-back also where the run's last edge took n to 0 or 16; wait, 2K equal decisions instead of K before the first step after the sink's release; soft, 10, 10 and 5 high decisions before the first three units after EN, then K, no full rate until the first reversal, which takes back all or half of n; sink, the discharge sink.
 
 Targets: recovery after the 2 to 4 mA step under 200 ns; start-up overshoot at most 50.0 mV at 3 mA and at no load at ff_cold; settle at 3 mA within 1000 ns and the no-load start's mean VOUT over its last 100 periods within 25.0 mV; release from 6 mA to 0 back within 25.0 mV (100 ns running mean) within 1000 ns; steady span at most 1 and ripple at 3 mA at most 45.0 mV; every start at mode one (span at most 1 over the last 200 periods).
+
+Sink at each point: tt 1.20 V drawn (2.72 mA at VREF), tt 1.10 V drawn at 1.20 V, square law (2.08 mA at VREF), tt 1.32 V drawn at 1.20 V, square law (3.60 mA at VREF), ss_cold 1.10 V drawn (1.73 mA at VREF), ss_cold 1.32 V drawn at 1.10 V, square law (3.28 mA at VREF), ss_hot 1.10 V drawn (1.58 mA at VREF), ss_hot 1.32 V drawn at 1.10 V, square law (2.63 mA at VREF), ff_cold 1.32 V drawn (4.36 mA at VREF), ff_cold 1.10 V drawn at 1.32 V, square law (2.50 mA at VREF).
 
 ## Summary over every corner and supply
 
 | Rule | recovery 2 to 4, 4 to 2 | droop | start-up overshoot 3 mA | no-load start ff_cold, overshoot and mean error | settle 3 mA | release 6 to 0 | ripple, span | VIN step span | mode-one misses | misses |
 |---|---|---|---|---|---|---|---|---|---|---|
 | today | 252, 468 | 63.4 | 221.3 | 325.6, 273.9 | 429 | 3000 | 37.4, 1 | 5 | 9 of 651 | recovery, start-up overshoot, settle, release, mode one |
-| today + sink | 252, 468 | 63.4 | 221.3 | 325.6, 10.7 | 437 | 582 | 37.4, 1 | 5 | 12 of 651 | recovery, start-up overshoot, mode one |
+| today + sink | 252, 468 | 63.4 | 221.3 | 325.6, 17.1 | 1391 | 2996 | 37.4, 1 | 5 | 17 of 651 | recovery, start-up overshoot, settle, release, mode one |
 | half | 194, 331 | 63.4 | 129.9 | 224.8, 177.1 | 426 | 3000 | 37.4, 1 | 1 | 0 of 651 | start-up overshoot, settle, release |
-| half + sink | 194, 331 | 63.4 | 129.9 | 224.8, 16.9 | 426 | 582 | 37.4, 1 | 1 | 0 of 651 | start-up overshoot |
+| half + sink | 194, 331 | 63.4 | 129.9 | 224.8, 15.4 | 426 | 2996 | 37.4, 1 | 1 | 0 of 651 | start-up overshoot, release |
 | three quarters | 395, 367 | 63.4 | 93.4 | 144.4, 99.7 | 575 | 3000 | 37.4, 1 | 1 | 0 of 651 | recovery, start-up overshoot, settle, release |
-| three quarters + sink | 395, 367 | 63.4 | 93.4 | 144.4, 13.6 | 575 | 582 | 37.4, 1 | 1 | 0 of 651 | recovery, start-up overshoot |
-| half, an edge | 231, 376 | 63.4 | 185.2 | 245.0, 196.3 | 420 | 3000 | 37.4, 1 | 1 | 0 of 651 | recovery, start-up overshoot, settle, release |
-| half, an edge + sink | 231, 376 | 63.4 | 185.2 | 245.0, 14.8 | 542 | 582 | 37.4, 1 | 1 | 0 of 651 | recovery, start-up overshoot |
+| three quarters + sink | 395, 367 | 63.4 | 93.4 | 144.4, 21.7 | 575 | 2996 | 37.4, 1 | 1 | 0 of 651 | recovery, start-up overshoot, release |
 | lock-out | 232, 339 | 63.4 | 298.2 | 526.1, 467.7 | 641 | 3000 | 37.4, 1 | 1 | 0 of 651 | recovery, start-up overshoot, settle, release |
-| lock-out + sink | 232, 339 | 63.4 | 298.2 | 526.1, 467.7 | 641 | 582 | 37.4, 1 | 1 | 0 of 651 | recovery, start-up overshoot, settle |
+| lock-out + sink | 232, 339 | 63.4 | 298.2 | 526.1, 467.7 | 641 | 2996 | 37.4, 1 | 1 | 0 of 651 | recovery, start-up overshoot, settle, release |
 | half, end | 194, 224 | 63.4 | 129.9 | 224.8, 177.1 | 426 | 3000 | 37.4, 1 | 1 | 0 of 651 | start-up overshoot, settle, release |
-| half, end + sink | 194, 224 | 63.4 | 129.9 | 224.8, 16.9 | 426 | 582 | 37.4, 1 | 1 | 0 of 651 | start-up overshoot |
+| half, end + sink | 194, 224 | 63.4 | 129.9 | 224.8, 15.4 | 426 | 2996 | 37.4, 1 | 1 | 0 of 651 | start-up overshoot, release |
 | half an edge, end | 231, 335 | 63.4 | 185.2 | 245.0, 196.3 | 420 | 3000 | 37.4, 1 | 1 | 0 of 651 | recovery, start-up overshoot, settle, release |
-| half an edge, end + sink | 231, 335 | 63.4 | 185.2 | 245.0, 14.8 | 428 | 582 | 37.4, 1 | 1 | 0 of 651 | recovery, start-up overshoot |
+| half an edge, end + sink | 231, 335 | 63.4 | 185.2 | 245.0, 23.0 | 440 | 2996 | 37.4, 1 | 1 | 1 of 651 | recovery, start-up overshoot, release, mode one |
 | half, end, soft all | 194, 224 | 63.4 | 41.0 | 34.3, 19.4 | 661 | 3000 | 37.4, 1 | 1 | 0 of 651 | release |
-| half, end, soft all + sink | 194, 224 | 63.4 | 41.0 | 34.3, 19.4 | 661 | 582 | 37.4, 1 | 1 | 0 of 651 | none |
+| half, end, soft all + sink | 194, 224 | 63.4 | 41.0 | 34.3, 19.4 | 661 | 2996 | 37.4, 1 | 1 | 0 of 651 | release |
 | half, end, soft half | 194, 224 | 63.4 | 41.0 | 61.7, 22.6 | 518 | 3000 | 37.4, 1 | 1 | 0 of 651 | start-up overshoot, release |
-| half, end, soft half + sink | 194, 224 | 63.4 | 41.0 | 61.7, 16.8 | 518 | 582 | 37.4, 1 | 1 | 0 of 651 | start-up overshoot |
+| half, end, soft half + sink | 194, 224 | 63.4 | 41.0 | 61.7, 16.8 | 518 | 2996 | 37.4, 1 | 1 | 0 of 651 | start-up overshoot, release |
+| half, end, soft all, wait + sink | 194, 227 | 63.4 | 41.0 | 34.3, 19.4 | 661 | 352 | 37.4, 1 | 1 | 0 of 651 | none |
 | half an edge, end, soft all | 231, 335 | 63.4 | 41.0 | 34.3, 19.4 | 658 | 3000 | 37.4, 1 | 1 | 0 of 651 | recovery, release |
-| half an edge, end, soft all + sink | 231, 335 | 63.4 | 41.0 | 34.3, 19.4 | 658 | 582 | 37.4, 1 | 1 | 0 of 651 | recovery |
-| half an edge, end, soft half | 231, 335 | 63.4 | 41.0 | 61.7, 22.6 | 518 | 3000 | 37.4, 1 | 1 | 0 of 651 | recovery, start-up overshoot, release |
-| half an edge, end, soft half + sink | 231, 335 | 63.4 | 41.0 | 61.7, 16.8 | 518 | 582 | 37.4, 1 | 1 | 0 of 651 | recovery, start-up overshoot |
+| half an edge, end, soft all + sink | 231, 335 | 63.4 | 41.0 | 34.3, 19.4 | 658 | 2996 | 37.4, 1 | 1 | 1 of 651 | recovery, release, mode one |
 
-Rules that meet every target, least recovery after the 2 to 4 mA step first: half, end, soft all + sink (194 ns).
+Rules that meet every target, least recovery after the 2 to 4 mA step first: half, end, soft all, wait + sink (194 ns).
 
 ## VIN step at 3 mA
 
@@ -49,262 +48,232 @@ Code span over the last 200 periods at 1.32 V and after the step back to 1.10 V 
 | half + sink | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
 | three quarters | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
 | three quarters + sink | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
-| half, an edge | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 1, 1 (2 to 3); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
-| half, an edge + sink | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 1, 1 (2 to 3); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
 | lock-out | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
 | lock-out + sink | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
 | half, end | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
 | half, end + sink | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
 | half an edge, end | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
-| half an edge, end + sink | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 1, 1 (2 to 3); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
+| half an edge, end + sink | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
 | half, end, soft all | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
 | half, end, soft all + sink | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
 | half, end, soft half | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
 | half, end, soft half + sink | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
+| half, end, soft all, wait + sink | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
 | half an edge, end, soft all | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
-| half an edge, end, soft all + sink | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 1, 1 (2 to 3); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
-| half an edge, end, soft half | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
-| half an edge, end, soft half + sink | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 1, 1 (2 to 3); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
+| half an edge, end, soft all + sink | 0, 1 (2 to 2); 0 of 48 | 0, 0 (2 to 2); 0 of 48 | 0, 1 (2 to 2); 0 of 48 | 1, 0 (1 to 2); 0 of 48 |
 
 ## tt 1.20 V
 
 | Rule | recovery 2 to 4, 4 to 2 | droop 2 to 4 | overshoot 4 to 2 | start-up overshoot 0, 3, 6 mA | settle 0, 3, 6 mA | no-load mean error | release 6 to 0 | ripple (at load), span | mode-one misses |
 |---|---|---|---|---|---|---|---|---|---|
 | today | 170, 160 | 46.1 | 47.3 | 272.9, 138.6, 100.3 | 4000, 429, 355 | 234.6 | 3000 | 21.8 (1 mA), 1 | 0  |
-| today + sink | 170, 300 | 46.1 | 47.3 | 272.9, 138.6, 100.3 | 568, 437, 355 | 9.7 | 380 | 21.8 (1 mA), 1 | 0  |
+| today + sink | 170, 222 | 46.1 | 47.3 | 272.9, 138.6, 100.3 | 1255, 448, 355 | 6.1 | 1450 | 21.8 (1 mA), 1 | 0  |
 | half | 120, 160 | 46.1 | 47.3 | 180.2, 58.2, 57.1 | 4000, 391, 247 | 144.5 | 3000 | 21.8 (1 mA), 1 | 0  |
-| half + sink | 120, 221 | 46.1 | 47.3 | 180.2, 58.2, 57.1 | 433, 391, 247 | 5.3 | 380 | 21.8 (1 mA), 1 | 0  |
+| half + sink | 120, 192 | 46.1 | 47.3 | 180.2, 58.2, 57.1 | 350, 391, 247 | 8.2 | 1450 | 21.8 (1 mA), 1 | 0  |
 | three quarters | 128, 174 | 46.1 | 47.3 | 136.8, 40.7, 57.1 | 4000, 227, 332 | 102.4 | 3000 | 21.8 (1 mA), 1 | 0  |
-| three quarters + sink | 128, 233 | 46.1 | 47.3 | 136.8, 40.7, 57.1 | 374, 227, 332 | 9.7 | 380 | 21.8 (1 mA), 1 | 0  |
-| half, an edge | 164, 160 | 46.1 | 47.3 | 229.8, 115.5, 85.8 | 4000, 420, 331 | 192.8 | 3000 | 21.8 (1 mA), 1 | 0  |
-| half, an edge + sink | 164, 212 | 46.1 | 47.3 | 229.8, 115.5, 85.8 | 503, 428, 331 | 6.0 | 380 | 21.8 (1 mA), 1 | 0  |
+| three quarters + sink | 128, 240 | 46.1 | 47.3 | 136.8, 40.7, 57.1 | 1389, 227, 332 | 5.2 | 1450 | 21.8 (1 mA), 1 | 0  |
 | lock-out | 149, 159 | 46.1 | 47.3 | 444.0, 154.4, 103.6 | 4000, 490, 444 | 402.4 | 3000 | 21.8 (1 mA), 1 | 0  |
-| lock-out + sink | 149, 286 | 46.1 | 47.3 | 444.0, 154.4, 103.6 | 4000, 490, 444 | 402.4 | 380 | 21.8 (1 mA), 1 | 0  |
+| lock-out + sink | 149, 223 | 46.1 | 47.3 | 444.0, 154.4, 103.6 | 4000, 490, 444 | 402.4 | 1450 | 21.8 (1 mA), 1 | 0  |
 | half, end | 120, 160 | 46.1 | 47.3 | 180.2, 58.2, 57.1 | 4000, 271, 247 | 144.5 | 3000 | 21.8 (1 mA), 1 | 0  |
-| half, end + sink | 120, 221 | 46.1 | 47.3 | 180.2, 58.2, 57.1 | 433, 271, 247 | 5.3 | 380 | 21.8 (1 mA), 1 | 0  |
+| half, end + sink | 120, 192 | 46.1 | 47.3 | 180.2, 58.2, 57.1 | 350, 271, 247 | 8.2 | 1450 | 21.8 (1 mA), 1 | 0  |
 | half an edge, end | 164, 160 | 46.1 | 47.3 | 229.8, 115.5, 85.8 | 4000, 420, 331 | 192.8 | 3000 | 21.8 (1 mA), 1 | 0  |
-| half an edge, end + sink | 164, 212 | 46.1 | 47.3 | 229.8, 115.5, 85.8 | 503, 428, 331 | 6.0 | 380 | 21.8 (1 mA), 1 | 0  |
+| half an edge, end + sink | 164, 223 | 46.1 | 47.3 | 229.8, 115.5, 85.8 | 384, 440, 331 | 8.6 | 1450 | 21.8 (1 mA), 1 | 0  |
 | half, end, soft all | 120, 160 | 46.1 | 47.3 | 14.6, 23.6, 19.9 | 308, 534, 682 | 7.2 | 3000 | 21.8 (1 mA), 1 | 0  |
-| half, end, soft all + sink | 120, 221 | 46.1 | 47.3 | 14.6, 23.6, 19.9 | 308, 534, 682 | 7.2 | 380 | 21.8 (1 mA), 1 | 0  |
+| half, end, soft all + sink | 120, 192 | 46.1 | 47.3 | 14.6, 23.6, 19.9 | 308, 534, 682 | 7.2 | 1450 | 21.8 (1 mA), 1 | 0  |
 | half, end, soft half | 120, 160 | 46.1 | 47.3 | 53.4, 23.7, 19.9 | 3313, 423, 515 | 22.8 | 3000 | 21.8 (1 mA), 1 | 0  |
-| half, end, soft half + sink | 120, 221 | 46.1 | 47.3 | 53.4, 23.7, 19.9 | 394, 423, 515 | 7.2 | 380 | 21.8 (1 mA), 1 | 0  |
+| half, end, soft half + sink | 120, 192 | 46.1 | 47.3 | 53.4, 23.7, 19.9 | 1479, 423, 515 | 5.7 | 1450 | 21.8 (1 mA), 1 | 0  |
+| half, end, soft all, wait + sink | 120, 213 | 46.1 | 47.3 | 14.6, 23.6, 19.9 | 308, 534, 682 | 7.2 | 262 | 21.8 (1 mA), 1 | 0  |
 | half an edge, end, soft all | 164, 160 | 46.1 | 47.3 | 14.6, 23.6, 24.1 | 308, 528, 673 | 7.2 | 3000 | 21.8 (1 mA), 1 | 0  |
-| half an edge, end, soft all + sink | 164, 212 | 46.1 | 47.3 | 14.6, 23.6, 24.1 | 308, 528, 673 | 7.2 | 380 | 21.8 (1 mA), 1 | 0  |
-| half an edge, end, soft half | 164, 160 | 46.1 | 47.3 | 53.4, 23.7, 19.9 | 3313, 423, 515 | 22.8 | 3000 | 21.8 (1 mA), 1 | 0  |
-| half an edge, end, soft half + sink | 164, 212 | 46.1 | 47.3 | 53.4, 23.7, 19.9 | 394, 423, 515 | 7.2 | 380 | 21.8 (1 mA), 1 | 0  |
+| half an edge, end, soft all + sink | 164, 223 | 46.1 | 47.3 | 14.6, 23.6, 24.1 | 308, 528, 673 | 7.2 | 1450 | 21.8 (1 mA), 1 | 0  |
 
 ## tt 1.10 V
 
 | Rule | recovery 2 to 4, 4 to 2 | droop 2 to 4 | overshoot 4 to 2 | start-up overshoot 0, 3, 6 mA | settle 0, 3, 6 mA | no-load mean error | release 6 to 0 | ripple (at load), span | mode-one misses |
 |---|---|---|---|---|---|---|---|---|---|
 | today | 252, 274 | 63.4 | 50.6 | 170.0, 75.5, 29.2 | 4000, 349, 272 | 135.3 | 3000 | 13.4 (4 mA), 1 | 0  |
-| today + sink | 252, 274 | 63.4 | 50.6 | 170.0, 75.5, 29.2 | 525, 349, 272 | 5.5 | 427 | 13.4 (4 mA), 1 | 0  |
+| today + sink | 252, 274 | 63.4 | 50.6 | 170.0, 75.5, 29.2 | 414, 349, 272 | 5.0 | 299 | 13.4 (4 mA), 1 | 0  |
 | half | 194, 230 | 63.4 | 50.6 | 120.5, 15.0, 29.2 | 4000, 248, 272 | 87.0 | 3000 | 13.4 (4 mA), 1 | 0  |
-| half + sink | 194, 230 | 63.4 | 50.6 | 120.5, 15.0, 29.2 | 419, 248, 272 | 5.1 | 427 | 13.4 (4 mA), 1 | 0  |
+| half + sink | 194, 230 | 63.4 | 50.6 | 120.5, 15.0, 29.2 | 352, 248, 272 | 5.2 | 299 | 13.4 (4 mA), 1 | 0  |
 | three quarters | 395, 305 | 63.4 | 50.6 | 70.3, 13.7, 29.2 | 4000, 252, 272 | 38.2 | 3000 | 13.4 (4 mA), 1 | 0  |
-| three quarters + sink | 395, 305 | 63.4 | 50.6 | 70.3, 13.7, 29.2 | 324, 252, 272 | 5.3 | 427 | 13.4 (4 mA), 1 | 0  |
-| half, an edge | 231, 257 | 63.4 | 50.6 | 152.4, 61.1, 29.2 | 4000, 322, 272 | 118.1 | 3000 | 13.4 (4 mA), 1 | 0  |
-| half, an edge + sink | 231, 257 | 63.4 | 50.6 | 152.4, 61.1, 29.2 | 481, 322, 272 | 5.3 | 427 | 13.4 (4 mA), 1 | 0  |
+| three quarters + sink | 395, 305 | 63.4 | 50.6 | 70.3, 13.7, 29.2 | 294, 252, 272 | 5.3 | 299 | 13.4 (4 mA), 1 | 0  |
 | lock-out | 182, 274 | 63.4 | 50.6 | 195.1, 82.9, 29.2 | 4000, 466, 272 | 161.6 | 3000 | 13.4 (4 mA), 1 | 0  |
-| lock-out + sink | 182, 274 | 63.4 | 50.6 | 195.1, 82.9, 29.2 | 4000, 466, 272 | 161.6 | 427 | 13.4 (4 mA), 1 | 0  |
+| lock-out + sink | 182, 274 | 63.4 | 50.6 | 195.1, 82.9, 29.2 | 4000, 466, 272 | 161.6 | 299 | 13.4 (4 mA), 1 | 0  |
 | half, end | 194, 224 | 63.4 | 50.6 | 120.5, 15.0, 29.2 | 4000, 248, 272 | 87.0 | 3000 | 13.4 (4 mA), 1 | 0  |
-| half, end + sink | 194, 224 | 63.4 | 50.6 | 120.5, 15.0, 29.2 | 419, 248, 272 | 5.1 | 427 | 13.4 (4 mA), 1 | 0  |
+| half, end + sink | 194, 224 | 63.4 | 50.6 | 120.5, 15.0, 29.2 | 352, 248, 272 | 5.2 | 299 | 13.4 (4 mA), 1 | 0  |
 | half an edge, end | 231, 188 | 63.4 | 50.6 | 152.4, 61.1, 29.2 | 4000, 322, 272 | 118.1 | 3000 | 13.4 (4 mA), 1 | 0  |
-| half an edge, end + sink | 231, 188 | 63.4 | 50.6 | 152.4, 61.1, 29.2 | 481, 322, 272 | 5.3 | 427 | 13.4 (4 mA), 1 | 0  |
+| half an edge, end + sink | 231, 188 | 63.4 | 50.6 | 152.4, 61.1, 29.2 | 385, 322, 272 | 5.3 | 299 | 13.4 (4 mA), 1 | 0  |
 | half, end, soft all | 194, 224 | 63.4 | 50.6 | 14.6, 17.7, 12.7 | 342, 612, 815 | 5.8 | 3000 | 13.4 (4 mA), 1 | 0  |
-| half, end, soft all + sink | 194, 224 | 63.4 | 50.6 | 14.6, 17.7, 12.7 | 342, 612, 815 | 5.8 | 427 | 13.4 (4 mA), 1 | 0  |
+| half, end, soft all + sink | 194, 224 | 63.4 | 50.6 | 14.6, 17.7, 12.7 | 342, 612, 815 | 5.8 | 299 | 13.4 (4 mA), 1 | 0  |
 | half, end, soft half | 194, 224 | 63.4 | 50.6 | 42.5, 17.7, 10.0 | 2232, 476, 691 | 12.7 | 3000 | 13.4 (4 mA), 1 | 0  |
-| half, end, soft half + sink | 194, 224 | 63.4 | 50.6 | 42.5, 17.7, 10.0 | 420, 476, 691 | 5.0 | 427 | 13.4 (4 mA), 1 | 0  |
+| half, end, soft half + sink | 194, 224 | 63.4 | 50.6 | 42.5, 17.7, 10.0 | 338, 476, 691 | 5.3 | 299 | 13.4 (4 mA), 1 | 0  |
+| half, end, soft all, wait + sink | 194, 224 | 63.4 | 50.6 | 14.6, 17.7, 12.7 | 342, 612, 815 | 5.8 | 299 | 13.4 (4 mA), 1 | 0  |
 | half an edge, end, soft all | 231, 188 | 63.4 | 50.6 | 14.6, 18.6, 11.8 | 342, 606, 798 | 5.8 | 3000 | 13.4 (4 mA), 1 | 0  |
-| half an edge, end, soft all + sink | 231, 188 | 63.4 | 50.6 | 14.6, 18.6, 11.8 | 342, 606, 798 | 5.8 | 427 | 13.4 (4 mA), 1 | 0  |
-| half an edge, end, soft half | 231, 188 | 63.4 | 50.6 | 42.5, 17.7, 10.0 | 2232, 476, 688 | 12.7 | 3000 | 13.4 (4 mA), 1 | 0  |
-| half an edge, end, soft half + sink | 231, 188 | 63.4 | 50.6 | 42.5, 17.7, 10.0 | 420, 476, 688 | 5.0 | 427 | 13.4 (4 mA), 1 | 0  |
+| half an edge, end, soft all + sink | 231, 188 | 63.4 | 50.6 | 14.6, 18.6, 11.8 | 342, 606, 798 | 5.8 | 299 | 13.4 (4 mA), 1 | 0  |
 
 ## tt 1.32 V
 
 | Rule | recovery 2 to 4, 4 to 2 | droop 2 to 4 | overshoot 4 to 2 | start-up overshoot 0, 3, 6 mA | settle 0, 3, 6 mA | no-load mean error | release 6 to 0 | ripple (at load), span | mode-one misses |
 |---|---|---|---|---|---|---|---|---|---|
 | today | 74, 86 | 39.6 | 45.5 | 310.7, 192.1, 138.4 | 4000, 344, 330 | 270.8 | 3000 | 24.1 (2 mA), 0 | 0  |
-| today + sink | 74, 119 | 39.6 | 45.5 | 310.7, 192.1, 138.4 | 505, 338, 330 | 8.3 | 334 | 24.1 (2 mA), 0 | 0  |
+| today + sink | 74, 154 | 39.6 | 45.5 | 310.7, 192.1, 138.4 | 378, 333, 330 | 12.6 | 2814 | 24.1 (2 mA), 0 | 0  |
 | half | 74, 86 | 39.6 | 45.5 | 181.0, 85.1, 37.8 | 4000, 270, 229 | 145.0 | 3000 | 24.1 (2 mA), 0 | 0  |
-| half + sink | 74, 119 | 39.6 | 45.5 | 181.0, 85.1, 37.8 | 378, 265, 229 | 8.3 | 334 | 24.1 (2 mA), 0 | 0  |
+| half + sink | 74, 154 | 39.6 | 45.5 | 181.0, 85.1, 37.8 | 302, 344, 229 | 14.6 | 2814 | 24.1 (2 mA), 0 | 0  |
 | three quarters | 94, 86 | 39.6 | 45.5 | 107.7, 42.5, 37.8 | 4000, 210, 240 | 74.0 | 3000 | 24.1 (2 mA), 0 | 0  |
-| three quarters + sink | 94, 119 | 39.6 | 45.5 | 107.7, 42.5, 37.8 | 295, 210, 240 | 11.1 | 334 | 24.1 (2 mA), 0 | 0  |
-| half, an edge | 74, 86 | 39.6 | 45.5 | 235.6, 153.4, 107.7 | 4000, 314, 304 | 197.9 | 3000 | 24.1 (2 mA), 0 | 0  |
-| half, an edge + sink | 74, 119 | 39.6 | 45.5 | 235.6, 153.4, 107.7 | 421, 312, 304 | 12.6 | 334 | 24.1 (2 mA), 0 | 0  |
+| three quarters + sink | 94, 154 | 39.6 | 45.5 | 107.7, 42.5, 37.8 | 260, 210, 240 | 14.3 | 2814 | 24.1 (2 mA), 0 | 0  |
 | lock-out | 74, 86 | 39.6 | 45.5 | 535.2, 236.6, 151.0 | 4000, 476, 429 | 489.5 | 3000 | 24.1 (2 mA), 0 | 0  |
-| lock-out + sink | 74, 119 | 39.6 | 45.5 | 535.2, 236.6, 151.0 | 4000, 476, 429 | 489.5 | 334 | 24.1 (2 mA), 0 | 0  |
+| lock-out + sink | 74, 154 | 39.6 | 45.5 | 535.2, 236.6, 151.0 | 4000, 476, 429 | 489.5 | 2814 | 24.1 (2 mA), 0 | 0  |
 | half, end | 74, 81 | 39.6 | 45.5 | 181.0, 85.1, 37.8 | 4000, 270, 229 | 145.0 | 3000 | 24.1 (2 mA), 0 | 0  |
-| half, end + sink | 74, 119 | 39.6 | 45.5 | 181.0, 85.1, 37.8 | 378, 265, 229 | 8.3 | 334 | 24.1 (2 mA), 0 | 0  |
+| half, end + sink | 74, 154 | 39.6 | 45.5 | 181.0, 85.1, 37.8 | 302, 344, 229 | 14.6 | 2814 | 24.1 (2 mA), 0 | 0  |
 | half an edge, end | 74, 81 | 39.6 | 45.5 | 235.6, 153.4, 107.7 | 4000, 314, 304 | 197.9 | 3000 | 24.1 (2 mA), 0 | 0  |
-| half an edge, end + sink | 74, 119 | 39.6 | 45.5 | 235.6, 153.4, 107.7 | 421, 312, 304 | 12.6 | 334 | 24.1 (2 mA), 0 | 0  |
+| half an edge, end + sink | 74, 154 | 39.6 | 45.5 | 235.6, 153.4, 107.7 | 336, 382, 304 | 10.8 | 2814 | 24.1 (2 mA), 0 | 0  |
 | half, end, soft all | 74, 81 | 39.6 | 45.5 | 30.2, 21.6, 24.1 | 824, 391, 595 | 12.1 | 3000 | 24.1 (2 mA), 0 | 0  |
-| half, end, soft all + sink | 74, 119 | 39.6 | 45.5 | 30.2, 21.6, 24.1 | 824, 391, 595 | 12.1 | 334 | 24.1 (2 mA), 0 | 0  |
+| half, end, soft all + sink | 74, 154 | 39.6 | 45.5 | 30.2, 21.6, 24.1 | 824, 391, 595 | 12.1 | 2814 | 24.1 (2 mA), 0 | 0  |
 | half, end, soft half | 74, 81 | 39.6 | 45.5 | 48.4, 21.7, 24.2 | 2742, 379, 462 | 17.4 | 3000 | 24.1 (2 mA), 0 | 0  |
-| half, end, soft half + sink | 74, 119 | 39.6 | 45.5 | 48.4, 21.7, 24.2 | 2742, 379, 462 | 17.4 | 334 | 24.1 (2 mA), 0 | 0  |
+| half, end, soft half + sink | 74, 154 | 39.6 | 45.5 | 48.4, 21.7, 24.2 | 2742, 379, 462 | 17.4 | 2814 | 24.1 (2 mA), 0 | 0  |
+| half, end, soft all, wait + sink | 74, 189 | 39.6 | 45.5 | 30.2, 21.6, 24.1 | 824, 391, 595 | 12.1 | 233 | 24.1 (2 mA), 0 | 0  |
 | half an edge, end, soft all | 74, 81 | 39.6 | 45.5 | 30.2, 21.6, 25.2 | 824, 391, 587 | 12.1 | 3000 | 24.1 (2 mA), 0 | 0  |
-| half an edge, end, soft all + sink | 74, 119 | 39.6 | 45.5 | 30.2, 21.6, 25.2 | 824, 391, 587 | 12.1 | 334 | 24.1 (2 mA), 0 | 0  |
-| half an edge, end, soft half | 74, 81 | 39.6 | 45.5 | 48.4, 21.7, 24.2 | 2742, 379, 462 | 17.4 | 3000 | 24.1 (2 mA), 0 | 0  |
-| half an edge, end, soft half + sink | 74, 119 | 39.6 | 45.5 | 48.4, 21.7, 24.2 | 2742, 379, 462 | 17.4 | 334 | 24.1 (2 mA), 0 | 0  |
+| half an edge, end, soft all + sink | 74, 154 | 39.6 | 45.5 | 30.2, 21.6, 25.2 | 824, 391, 587 | 12.1 | 2814 | 24.1 (2 mA), 0 | 0  |
 
 ## ss_cold 1.10 V
 
 | Rule | recovery 2 to 4, 4 to 2 | droop 2 to 4 | overshoot 4 to 2 | start-up overshoot 0, 3, 6 mA | settle 0, 3, 6 mA | no-load mean error | release 6 to 0 | ripple (at load), span | mode-one misses |
 |---|---|---|---|---|---|---|---|---|---|
 | today | 188, 468 | 51.6 | 48.0 | 180.4, 93.4, 20.7 | 4000, 411, 292 | 158.6 | 3000 | 11.5 (2 mA), 1 | 0  |
-| today + sink | 188, 468 | 51.6 | 48.0 | 180.4, 93.4, 20.7 | 622, 411, 292 | 4.5 | 494 | 11.5 (2 mA), 1 | 0  |
+| today + sink | 188, 468 | 51.6 | 48.0 | 180.4, 93.4, 20.7 | 481, 411, 292 | 4.1 | 343 | 11.5 (2 mA), 1 | 0  |
 | half | 127, 331 | 51.6 | 48.0 | 137.4, 93.4, 20.7 | 4000, 426, 292 | 116.1 | 3000 | 11.5 (2 mA), 1 | 0  |
-| half + sink | 127, 331 | 51.6 | 48.0 | 137.4, 93.4, 20.7 | 502, 426, 292 | 4.8 | 494 | 11.5 (2 mA), 1 | 0  |
+| half + sink | 127, 331 | 51.6 | 48.0 | 137.4, 93.4, 20.7 | 404, 426, 292 | 4.6 | 343 | 11.5 (2 mA), 1 | 0  |
 | three quarters | 295, 348 | 51.6 | 48.0 | 99.9, 93.4, 20.7 | 4000, 549, 292 | 79.2 | 3000 | 11.5 (2 mA), 1 | 0  |
-| three quarters + sink | 295, 348 | 51.6 | 48.0 | 99.9, 93.4, 20.7 | 413, 549, 292 | 5.4 | 494 | 11.5 (2 mA), 1 | 0  |
-| half, an edge | 170, 376 | 51.6 | 48.0 | 168.9, 93.4, 20.7 | 4000, 412, 292 | 147.2 | 3000 | 11.5 (2 mA), 1 | 0  |
-| half, an edge + sink | 170, 376 | 51.6 | 48.0 | 168.9, 93.4, 20.7 | 583, 412, 292 | 4.6 | 494 | 11.5 (2 mA), 1 | 0  |
+| three quarters + sink | 295, 348 | 51.6 | 48.0 | 99.9, 93.4, 20.7 | 350, 549, 292 | 4.3 | 343 | 11.5 (2 mA), 1 | 0  |
 | lock-out | 232, 339 | 51.6 | 48.0 | 197.7, 96.5, 20.7 | 4000, 552, 292 | 176.9 | 3000 | 11.5 (2 mA), 1 | 0  |
-| lock-out + sink | 232, 339 | 51.6 | 48.0 | 197.7, 96.5, 20.7 | 4000, 552, 292 | 176.9 | 494 | 11.5 (2 mA), 1 | 0  |
+| lock-out + sink | 232, 339 | 51.6 | 48.0 | 197.7, 96.5, 20.7 | 4000, 552, 292 | 176.9 | 343 | 11.5 (2 mA), 1 | 0  |
 | half, end | 127, 205 | 51.6 | 48.0 | 137.4, 29.2, 20.7 | 4000, 258, 292 | 116.1 | 3000 | 11.5 (2 mA), 1 | 0  |
-| half, end + sink | 127, 205 | 51.6 | 48.0 | 137.4, 29.2, 20.7 | 502, 258, 292 | 4.8 | 494 | 11.5 (2 mA), 1 | 0  |
+| half, end + sink | 127, 205 | 51.6 | 48.0 | 137.4, 29.2, 20.7 | 404, 258, 292 | 4.6 | 343 | 11.5 (2 mA), 1 | 0  |
 | half an edge, end | 170, 335 | 51.6 | 48.0 | 168.9, 72.1, 20.7 | 4000, 364, 292 | 147.2 | 3000 | 11.5 (2 mA), 1 | 0  |
-| half an edge, end + sink | 170, 335 | 51.6 | 48.0 | 168.9, 72.1, 20.7 | 583, 364, 292 | 4.6 | 494 | 11.5 (2 mA), 1 | 0  |
+| half an edge, end + sink | 170, 335 | 51.6 | 48.0 | 168.9, 72.1, 20.7 | 456, 364, 292 | 5.1 | 343 | 11.5 (2 mA), 1 | 1 (1 mA, n 6, +30 mV) |
 | half, end, soft all | 127, 205 | 51.6 | 48.0 | 18.7, 13.6, 19.2 | 369, 651, 848 | 4.9 | 3000 | 11.5 (2 mA), 1 | 0  |
-| half, end, soft all + sink | 127, 205 | 51.6 | 48.0 | 18.7, 13.6, 19.2 | 369, 651, 848 | 4.9 | 494 | 11.5 (2 mA), 1 | 0  |
+| half, end, soft all + sink | 127, 205 | 51.6 | 48.0 | 18.7, 13.6, 19.2 | 369, 651, 848 | 4.9 | 343 | 11.5 (2 mA), 1 | 0  |
 | half, end, soft half | 127, 205 | 51.6 | 48.0 | 59.7, 13.7, 15.1 | 4000, 507, 750 | 40.7 | 3000 | 11.5 (2 mA), 1 | 0  |
-| half, end, soft half + sink | 127, 205 | 51.6 | 48.0 | 59.7, 13.7, 15.1 | 499, 507, 750 | 3.9 | 494 | 11.5 (2 mA), 1 | 0  |
+| half, end, soft half + sink | 127, 205 | 51.6 | 48.0 | 59.7, 13.7, 15.1 | 464, 507, 750 | 5.7 | 343 | 11.5 (2 mA), 1 | 0  |
+| half, end, soft all, wait + sink | 127, 205 | 51.6 | 48.0 | 18.7, 13.6, 19.2 | 369, 651, 848 | 4.9 | 343 | 11.5 (2 mA), 1 | 0  |
 | half an edge, end, soft all | 170, 335 | 51.6 | 48.0 | 18.7, 18.9, 19.2 | 369, 645, 848 | 4.9 | 3000 | 11.5 (2 mA), 1 | 0  |
-| half an edge, end, soft all + sink | 170, 335 | 51.6 | 48.0 | 18.7, 18.9, 19.2 | 369, 645, 848 | 4.9 | 494 | 11.5 (2 mA), 1 | 0  |
-| half an edge, end, soft half | 170, 335 | 51.6 | 48.0 | 59.7, 13.7, 15.1 | 4000, 507, 749 | 40.7 | 3000 | 11.5 (2 mA), 1 | 0  |
-| half an edge, end, soft half + sink | 170, 335 | 51.6 | 48.0 | 59.7, 13.7, 15.1 | 499, 507, 749 | 3.9 | 494 | 11.5 (2 mA), 1 | 0  |
+| half an edge, end, soft all + sink | 170, 335 | 51.6 | 48.0 | 18.7, 18.9, 19.2 | 369, 645, 848 | 4.9 | 343 | 11.5 (2 mA), 1 | 1 (1 mA, n 6, +30 mV) |
 
 ## ss_cold 1.32 V
 
 | Rule | recovery 2 to 4, 4 to 2 | droop 2 to 4 | overshoot 4 to 2 | start-up overshoot 0, 3, 6 mA | settle 0, 3, 6 mA | no-load mean error | release 6 to 0 | ripple (at load), span | mode-one misses |
 |---|---|---|---|---|---|---|---|---|---|
 | today | 101, 121 | 44.4 | 33.7 | 317.8, 190.1, 132.0 | 4000, 368, 344 | 292.6 | 3000 | 20.5 (1 mA), 0 | 0  |
-| today + sink | 101, 133 | 44.4 | 33.7 | 317.8, 190.1, 132.0 | 544, 361, 344 | 3.5 | 327 | 20.5 (1 mA), 0 | 0  |
+| today + sink | 101, 233 | 44.4 | 33.7 | 317.8, 190.1, 132.0 | 408, 358, 344 | 5.6 | 2996 | 20.5 (1 mA), 0 | 0  |
 | half | 96, 121 | 44.4 | 33.7 | 195.6, 88.8, 26.6 | 4000, 294, 242 | 172.6 | 3000 | 20.5 (1 mA), 0 | 0  |
-| half + sink | 96, 133 | 44.4 | 33.7 | 195.6, 88.8, 26.6 | 416, 290, 242 | 10.3 | 327 | 20.5 (1 mA), 0 | 0  |
+| half + sink | 96, 233 | 44.4 | 33.7 | 195.6, 88.8, 26.6 | 344, 366, 242 | 9.2 | 2996 | 20.5 (1 mA), 0 | 0  |
 | three quarters | 125, 121 | 44.4 | 33.7 | 127.0, 29.8, 18.9 | 4000, 222, 249 | 105.4 | 3000 | 20.5 (1 mA), 0 | 0  |
-| three quarters + sink | 125, 133 | 44.4 | 33.7 | 127.0, 29.8, 18.9 | 340, 222, 249 | 12.2 | 327 | 20.5 (1 mA), 0 | 0  |
-| half, an edge | 101, 121 | 44.4 | 33.7 | 245.5, 152.1, 101.2 | 4000, 338, 316 | 221.6 | 3000 | 20.5 (1 mA), 0 | 0  |
-| half, an edge + sink | 101, 133 | 44.4 | 33.7 | 245.5, 152.1, 101.2 | 471, 542, 316 | 13.1 | 327 | 20.5 (1 mA), 0 | 0  |
+| three quarters + sink | 125, 172 | 44.4 | 33.7 | 127.0, 29.8, 18.9 | 295, 222, 249 | 10.0 | 2996 | 20.5 (1 mA), 0 | 0  |
 | lock-out | 101, 121 | 44.4 | 33.7 | 570.1, 241.9, 150.3 | 4000, 588, 457 | 540.9 | 3000 | 20.5 (1 mA), 0 | 0  |
-| lock-out + sink | 101, 133 | 44.4 | 33.7 | 570.1, 241.9, 150.3 | 4000, 588, 457 | 540.9 | 327 | 20.5 (1 mA), 0 | 0  |
+| lock-out + sink | 101, 196 | 44.4 | 33.7 | 570.1, 241.9, 150.3 | 4000, 588, 457 | 540.9 | 2996 | 20.5 (1 mA), 0 | 0  |
 | half, end | 96, 121 | 44.4 | 33.7 | 195.6, 88.8, 26.6 | 4000, 294, 242 | 172.6 | 3000 | 20.5 (1 mA), 0 | 0  |
-| half, end + sink | 96, 133 | 44.4 | 33.7 | 195.6, 88.8, 26.6 | 416, 290, 242 | 10.3 | 327 | 20.5 (1 mA), 0 | 0  |
+| half, end + sink | 96, 212 | 44.4 | 33.7 | 195.6, 88.8, 26.6 | 344, 366, 242 | 9.2 | 2996 | 20.5 (1 mA), 0 | 0  |
 | half an edge, end | 101, 121 | 44.4 | 33.7 | 245.5, 152.1, 101.2 | 4000, 338, 316 | 221.6 | 3000 | 20.5 (1 mA), 0 | 0  |
-| half an edge, end + sink | 101, 133 | 44.4 | 33.7 | 245.5, 152.1, 101.2 | 471, 400, 316 | 13.1 | 327 | 20.5 (1 mA), 0 | 0  |
+| half an edge, end + sink | 101, 212 | 44.4 | 33.7 | 245.5, 152.1, 101.2 | 363, 387, 316 | 8.3 | 2996 | 20.5 (1 mA), 0 | 0  |
 | half, end, soft all | 96, 121 | 44.4 | 33.7 | 44.2, 39.0, 36.4 | 3507, 413, 626 | 24.7 | 3000 | 20.5 (1 mA), 0 | 0  |
-| half, end, soft all + sink | 96, 133 | 44.4 | 33.7 | 44.2, 39.0, 36.4 | 3507, 413, 626 | 24.7 | 327 | 20.5 (1 mA), 0 | 0  |
+| half, end, soft all + sink | 96, 212 | 44.4 | 33.7 | 44.2, 39.0, 36.4 | 3507, 413, 626 | 24.7 | 2996 | 20.5 (1 mA), 0 | 0  |
 | half, end, soft half | 96, 121 | 44.4 | 33.7 | 94.0, 39.0, 36.4 | 4000, 400, 484 | 73.8 | 3000 | 20.5 (1 mA), 0 | 0  |
-| half, end, soft half + sink | 96, 133 | 44.4 | 33.7 | 94.0, 39.0, 36.4 | 426, 400, 484 | 3.8 | 327 | 20.5 (1 mA), 0 | 0  |
+| half, end, soft half + sink | 96, 212 | 44.4 | 33.7 | 94.0, 39.0, 36.4 | 401, 400, 484 | 8.1 | 2996 | 20.5 (1 mA), 0 | 0  |
+| half, end, soft all, wait + sink | 96, 227 | 44.4 | 33.7 | 44.2, 39.0, 36.4 | 3507, 413, 626 | 24.7 | 237 | 20.5 (1 mA), 0 | 0  |
 | half an edge, end, soft all | 101, 121 | 44.4 | 33.7 | 44.2, 39.0, 36.4 | 3507, 413, 618 | 24.7 | 3000 | 20.5 (1 mA), 0 | 0  |
-| half an edge, end, soft all + sink | 101, 133 | 44.4 | 33.7 | 44.2, 39.0, 36.4 | 3507, 413, 618 | 24.7 | 327 | 20.5 (1 mA), 0 | 0  |
-| half an edge, end, soft half | 101, 121 | 44.4 | 33.7 | 94.0, 39.0, 36.4 | 4000, 400, 484 | 73.8 | 3000 | 20.5 (1 mA), 0 | 0  |
-| half an edge, end, soft half + sink | 101, 133 | 44.4 | 33.7 | 94.0, 39.0, 36.4 | 426, 400, 484 | 3.8 | 327 | 20.5 (1 mA), 0 | 0  |
+| half an edge, end, soft all + sink | 101, 212 | 44.4 | 33.7 | 44.2, 39.0, 36.4 | 3507, 413, 618 | 24.7 | 2996 | 20.5 (1 mA), 0 | 0  |
 
 ## ss_hot 1.10 V
 
 | Rule | recovery 2 to 4, 4 to 2 | droop 2 to 4 | overshoot 4 to 2 | start-up overshoot 0, 3, 6 mA | settle 0, 3, 6 mA | no-load mean error | release 6 to 0 | ripple (at load), span | mode-one misses |
 |---|---|---|---|---|---|---|---|---|---|
 | today | 212, 375 | 56.0 | 55.7 | 176.4, 91.9, 15.6 | 4000, 417, 300 | 144.9 | 3000 | 13.5 (2 mA), 1 | 0  |
-| today + sink | 212, 375 | 56.0 | 55.7 | 176.4, 91.9, 15.6 | 698, 417, 300 | 6.1 | 582 | 13.5 (2 mA), 1 | 0  |
+| today + sink | 212, 375 | 56.0 | 55.7 | 176.4, 91.9, 15.6 | 484, 417, 300 | 5.4 | 352 | 13.5 (2 mA), 1 | 5 (1 mA, n 2, -100 mV) (1 mA, n 2, +30 mV) (1 mA, n 6, -100 mV) (1 mA, n 6, +30 mV) (1 mA, n 10, +100 mV) |
 | half | 174, 255 | 56.0 | 55.7 | 128.3, 91.9, 15.6 | 4000, 426, 300 | 97.7 | 3000 | 13.5 (2 mA), 1 | 0  |
-| half + sink | 174, 255 | 56.0 | 55.7 | 128.3, 91.9, 15.6 | 545, 426, 300 | 5.5 | 582 | 13.5 (2 mA), 1 | 0  |
+| half + sink | 174, 255 | 56.0 | 55.7 | 128.3, 91.9, 15.6 | 400, 426, 300 | 6.4 | 352 | 13.5 (2 mA), 1 | 0  |
 | three quarters | 251, 367 | 56.0 | 55.7 | 87.6, 91.9, 15.6 | 4000, 575, 300 | 58.0 | 3000 | 13.5 (2 mA), 1 | 0  |
-| three quarters + sink | 251, 367 | 56.0 | 55.7 | 87.6, 91.9, 15.6 | 428, 575, 300 | 5.5 | 582 | 13.5 (2 mA), 1 | 0  |
-| half, an edge | 198, 336 | 56.0 | 55.7 | 163.4, 91.9, 15.6 | 4000, 417, 300 | 132.0 | 3000 | 13.5 (2 mA), 1 | 0  |
-| half, an edge + sink | 198, 336 | 56.0 | 55.7 | 163.4, 91.9, 15.6 | 650, 417, 300 | 5.3 | 582 | 13.5 (2 mA), 1 | 0  |
+| three quarters + sink | 251, 367 | 56.0 | 55.7 | 87.6, 91.9, 15.6 | 344, 575, 300 | 5.1 | 352 | 13.5 (2 mA), 1 | 0  |
 | lock-out | 210, 291 | 56.0 | 55.7 | 196.8, 93.9, 15.6 | 4000, 552, 300 | 166.7 | 3000 | 13.5 (2 mA), 1 | 0  |
-| lock-out + sink | 210, 291 | 56.0 | 55.7 | 196.8, 93.9, 15.6 | 4000, 552, 300 | 166.7 | 582 | 13.5 (2 mA), 1 | 0  |
+| lock-out + sink | 210, 291 | 56.0 | 55.7 | 196.8, 93.9, 15.6 | 4000, 552, 300 | 166.7 | 352 | 13.5 (2 mA), 1 | 0  |
 | half, end | 174, 182 | 56.0 | 55.7 | 128.3, 91.9, 15.6 | 4000, 426, 300 | 97.7 | 3000 | 13.5 (2 mA), 1 | 0  |
-| half, end + sink | 174, 182 | 56.0 | 55.7 | 128.3, 91.9, 15.6 | 545, 426, 300 | 5.5 | 582 | 13.5 (2 mA), 1 | 0  |
+| half, end + sink | 174, 182 | 56.0 | 55.7 | 128.3, 91.9, 15.6 | 400, 426, 300 | 6.4 | 352 | 13.5 (2 mA), 1 | 0  |
 | half an edge, end | 198, 235 | 56.0 | 55.7 | 163.4, 91.9, 15.6 | 4000, 417, 300 | 132.0 | 3000 | 13.5 (2 mA), 1 | 0  |
-| half an edge, end + sink | 198, 235 | 56.0 | 55.7 | 163.4, 91.9, 15.6 | 650, 417, 300 | 5.3 | 582 | 13.5 (2 mA), 1 | 0  |
+| half an edge, end + sink | 198, 235 | 56.0 | 55.7 | 163.4, 91.9, 15.6 | 456, 417, 300 | 5.4 | 352 | 13.5 (2 mA), 1 | 0  |
 | half, end, soft all | 174, 182 | 56.0 | 55.7 | 25.7, 22.8, 15.9 | 468, 661, 875 | 5.2 | 3000 | 13.5 (2 mA), 1 | 0  |
-| half, end, soft all + sink | 174, 182 | 56.0 | 55.7 | 25.7, 22.8, 15.9 | 468, 661, 875 | 5.2 | 582 | 13.5 (2 mA), 1 | 0  |
+| half, end, soft all + sink | 174, 182 | 56.0 | 55.7 | 25.7, 22.8, 15.9 | 468, 661, 875 | 5.2 | 352 | 13.5 (2 mA), 1 | 0  |
 | half, end, soft half | 174, 182 | 56.0 | 55.7 | 63.6, 12.7, 8.9 | 4000, 518, 761 | 36.1 | 3000 | 13.5 (2 mA), 1 | 0  |
-| half, end, soft half + sink | 174, 182 | 56.0 | 55.7 | 63.6, 12.7, 8.9 | 536, 518, 761 | 5.5 | 582 | 13.5 (2 mA), 1 | 0  |
+| half, end, soft half + sink | 174, 182 | 56.0 | 55.7 | 63.6, 12.7, 8.9 | 486, 518, 761 | 5.5 | 352 | 13.5 (2 mA), 1 | 0  |
+| half, end, soft all, wait + sink | 174, 182 | 56.0 | 55.7 | 25.7, 22.8, 15.9 | 468, 661, 875 | 5.2 | 352 | 13.5 (2 mA), 1 | 0  |
 | half an edge, end, soft all | 198, 235 | 56.0 | 55.7 | 25.7, 29.9, 15.9 | 468, 658, 875 | 5.2 | 3000 | 13.5 (2 mA), 1 | 0  |
-| half an edge, end, soft all + sink | 198, 235 | 56.0 | 55.7 | 25.7, 29.9, 15.9 | 468, 658, 875 | 5.2 | 582 | 13.5 (2 mA), 1 | 0  |
-| half an edge, end, soft half | 198, 235 | 56.0 | 55.7 | 63.6, 12.7, 8.9 | 4000, 518, 758 | 36.1 | 3000 | 13.5 (2 mA), 1 | 0  |
-| half an edge, end, soft half + sink | 198, 235 | 56.0 | 55.7 | 63.6, 12.7, 8.9 | 536, 518, 758 | 5.5 | 582 | 13.5 (2 mA), 1 | 0  |
+| half an edge, end, soft all + sink | 198, 235 | 56.0 | 55.7 | 25.7, 29.9, 15.9 | 468, 658, 875 | 5.2 | 352 | 13.5 (2 mA), 1 | 0  |
 
 ## ss_hot 1.32 V
 
 | Rule | recovery 2 to 4, 4 to 2 | droop 2 to 4 | overshoot 4 to 2 | start-up overshoot 0, 3, 6 mA | settle 0, 3, 6 mA | no-load mean error | release 6 to 0 | ripple (at load), span | mode-one misses |
 |---|---|---|---|---|---|---|---|---|---|
 | today | 153, 86 | 47.2 | 32.3 | 393.3, 221.3, 152.2 | 4000, 395, 364 | 354.6 | 3000 | 24.4 (5 mA), 1 | 0  |
-| today + sink | 153, 86 | 47.2 | 32.3 | 393.3, 221.3, 152.2 | 792, 389, 364 | 7.2 | 414 | 24.4 (5 mA), 1 | 0  |
+| today + sink | 153, 86 | 47.2 | 32.3 | 393.3, 221.3, 152.2 | 480, 1391, 364 | 9.0 | 254 | 24.4 (5 mA), 1 | 0  |
 | half | 168, 86 | 47.2 | 32.3 | 228.3, 113.3, 56.0 | 4000, 311, 241 | 194.2 | 3000 | 24.4 (5 mA), 1 | 0  |
-| half + sink | 168, 86 | 47.2 | 32.3 | 228.3, 113.3, 56.0 | 538, 376, 241 | 8.7 | 414 | 24.4 (5 mA), 1 | 0  |
+| half + sink | 168, 86 | 47.2 | 32.3 | 228.3, 113.3, 56.0 | 376, 309, 241 | 7.2 | 254 | 24.4 (5 mA), 1 | 0  |
 | three quarters | 146, 86 | 47.2 | 32.3 | 170.4, 76.7, 56.0 | 4000, 335, 249 | 138.0 | 3000 | 24.4 (5 mA), 1 | 0  |
-| three quarters + sink | 146, 86 | 47.2 | 32.3 | 170.4, 76.7, 56.0 | 441, 347, 249 | 12.0 | 414 | 24.4 (5 mA), 1 | 0  |
-| half, an edge | 158, 86 | 47.2 | 32.3 | 315.3, 185.2, 126.1 | 4000, 364, 340 | 278.7 | 3000 | 24.4 (5 mA), 1 | 0  |
-| half, an edge + sink | 158, 86 | 47.2 | 32.3 | 315.3, 185.2, 126.1 | 672, 362, 340 | 5.9 | 414 | 24.4 (5 mA), 1 | 0  |
+| three quarters + sink | 146, 86 | 47.2 | 32.3 | 170.4, 76.7, 56.0 | 327, 362, 249 | 13.0 | 254 | 24.4 (5 mA), 1 | 0  |
 | lock-out | 165, 86 | 47.2 | 32.3 | 704.4, 298.2, 166.3 | 4000, 641, 486 | 658.6 | 3000 | 24.4 (5 mA), 1 | 0  |
-| lock-out + sink | 165, 86 | 47.2 | 32.3 | 704.4, 298.2, 166.3 | 4000, 641, 486 | 658.6 | 414 | 24.4 (5 mA), 1 | 0  |
+| lock-out + sink | 165, 86 | 47.2 | 32.3 | 704.4, 298.2, 166.3 | 4000, 641, 486 | 658.6 | 254 | 24.4 (5 mA), 1 | 0  |
 | half, end | 168, 118 | 47.2 | 32.3 | 228.3, 113.3, 56.0 | 4000, 311, 241 | 194.2 | 3000 | 24.4 (5 mA), 1 | 0  |
-| half, end + sink | 168, 118 | 47.2 | 32.3 | 228.3, 113.3, 56.0 | 538, 376, 241 | 8.7 | 414 | 24.4 (5 mA), 1 | 0  |
+| half, end + sink | 168, 118 | 47.2 | 32.3 | 228.3, 113.3, 56.0 | 376, 309, 241 | 7.2 | 254 | 24.4 (5 mA), 1 | 0  |
 | half an edge, end | 158, 122 | 47.2 | 32.3 | 315.3, 185.2, 126.1 | 4000, 364, 340 | 278.7 | 3000 | 24.4 (5 mA), 1 | 0  |
-| half an edge, end + sink | 158, 122 | 47.2 | 32.3 | 315.3, 185.2, 126.1 | 672, 362, 340 | 5.9 | 414 | 24.4 (5 mA), 1 | 0  |
+| half an edge, end + sink | 158, 122 | 47.2 | 32.3 | 315.3, 185.2, 126.1 | 425, 440, 340 | 14.0 | 254 | 24.4 (5 mA), 1 | 0  |
 | half, end, soft all | 168, 118 | 47.2 | 32.3 | 18.5, 39.2, 46.0 | 305, 423, 637 | 7.4 | 3000 | 24.4 (5 mA), 1 | 0  |
-| half, end, soft all + sink | 168, 118 | 47.2 | 32.3 | 18.5, 39.2, 46.0 | 305, 423, 637 | 7.4 | 414 | 24.4 (5 mA), 1 | 0  |
+| half, end, soft all + sink | 168, 118 | 47.2 | 32.3 | 18.5, 39.2, 46.0 | 305, 423, 637 | 7.4 | 254 | 24.4 (5 mA), 1 | 0  |
 | half, end, soft half | 168, 118 | 47.2 | 32.3 | 69.5, 39.2, 34.3 | 4000, 410, 496 | 41.1 | 3000 | 24.4 (5 mA), 1 | 0  |
-| half, end, soft half + sink | 168, 118 | 47.2 | 32.3 | 69.5, 39.2, 34.3 | 421, 410, 496 | 13.0 | 414 | 24.4 (5 mA), 1 | 0  |
+| half, end, soft half + sink | 168, 118 | 47.2 | 32.3 | 69.5, 39.2, 34.3 | 386, 410, 496 | 12.9 | 254 | 24.4 (5 mA), 1 | 0  |
+| half, end, soft all, wait + sink | 168, 118 | 47.2 | 32.3 | 18.5, 39.2, 46.0 | 305, 423, 637 | 7.4 | 254 | 24.4 (5 mA), 1 | 0  |
 | half an edge, end, soft all | 158, 122 | 47.2 | 32.3 | 18.5, 39.2, 58.5 | 305, 423, 627 | 7.4 | 3000 | 24.4 (5 mA), 1 | 0  |
-| half an edge, end, soft all + sink | 158, 122 | 47.2 | 32.3 | 18.5, 39.2, 58.5 | 305, 423, 627 | 7.4 | 414 | 24.4 (5 mA), 1 | 0  |
-| half an edge, end, soft half | 158, 122 | 47.2 | 32.3 | 69.5, 39.2, 34.3 | 4000, 410, 496 | 41.1 | 3000 | 24.4 (5 mA), 1 | 0  |
-| half an edge, end, soft half + sink | 158, 122 | 47.2 | 32.3 | 69.5, 39.2, 34.3 | 421, 410, 496 | 13.0 | 414 | 24.4 (5 mA), 1 | 0  |
+| half an edge, end, soft all + sink | 158, 122 | 47.2 | 32.3 | 18.5, 39.2, 58.5 | 305, 423, 627 | 7.4 | 254 | 24.4 (5 mA), 1 | 0  |
 
 ## ff_cold 1.32 V
 
 | Rule | recovery 2 to 4, 4 to 2 | droop 2 to 4 | overshoot 4 to 2 | start-up overshoot 0, 3, 6 mA | settle 0, 3, 6 mA | no-load mean error | release 6 to 0 | ripple (at load), span | mode-one misses |
 |---|---|---|---|---|---|---|---|---|---|
 | today | 53, 130 | 42.9 | 31.3 | 325.6, 210.7, 161.8 | 4000, 329, 376 | 273.9 | 3000 | 37.4 (3 mA), 1 | 0  |
-| today + sink | 53, 130 | 42.9 | 31.3 | 325.6, 210.7, 161.8 | 3833, 372, 376 | 10.7 | 422 | 37.4 (3 mA), 1 | 0  |
+| today + sink | 53, 130 | 42.9 | 31.3 | 325.6, 210.7, 161.8 | 2892, 314, 376 | 17.1 | 299 | 37.4 (3 mA), 1 | 0  |
 | half | 53, 130 | 42.9 | 31.3 | 224.8, 129.9, 86.5 | 4000, 280, 262 | 177.1 | 3000 | 37.4 (3 mA), 1 | 0  |
-| half + sink | 53, 130 | 42.9 | 31.3 | 224.8, 129.9, 86.5 | 2876, 336, 262 | 16.9 | 422 | 37.4 (3 mA), 1 | 0  |
+| half + sink | 53, 130 | 42.9 | 31.3 | 224.8, 129.9, 86.5 | 652, 273, 262 | 15.4 | 299 | 37.4 (3 mA), 1 | 0  |
 | three quarters | 53, 130 | 42.9 | 31.3 | 144.4, 84.8, 86.4 | 4000, 236, 214 | 99.7 | 3000 | 37.4 (3 mA), 1 | 0  |
-| three quarters + sink | 53, 130 | 42.9 | 31.3 | 144.4, 84.8, 86.4 | 284, 230, 214 | 13.6 | 422 | 37.4 (3 mA), 1 | 0  |
-| half, an edge | 53, 130 | 42.9 | 31.3 | 245.0, 173.3, 135.7 | 4000, 302, 286 | 196.3 | 3000 | 37.4 (3 mA), 1 | 0  |
-| half, an edge + sink | 53, 130 | 42.9 | 31.3 | 245.0, 173.3, 135.7 | 588, 295, 286 | 14.8 | 422 | 37.4 (3 mA), 1 | 0  |
+| three quarters + sink | 53, 130 | 42.9 | 31.3 | 144.4, 84.8, 86.4 | 3272, 317, 214 | 21.7 | 299 | 37.4 (3 mA), 1 | 0  |
 | lock-out | 53, 130 | 42.9 | 31.3 | 526.1, 253.2, 169.0 | 4000, 440, 402 | 467.7 | 3000 | 37.4 (3 mA), 1 | 0  |
-| lock-out + sink | 53, 130 | 42.9 | 31.3 | 526.1, 253.2, 169.0 | 4000, 440, 402 | 467.7 | 422 | 37.4 (3 mA), 1 | 0  |
+| lock-out + sink | 53, 130 | 42.9 | 31.3 | 526.1, 253.2, 169.0 | 4000, 440, 402 | 467.7 | 299 | 37.4 (3 mA), 1 | 0  |
 | half, end | 53, 115 | 42.9 | 31.3 | 224.8, 129.9, 86.5 | 4000, 280, 262 | 177.1 | 3000 | 37.4 (3 mA), 1 | 0  |
-| half, end + sink | 53, 115 | 42.9 | 31.3 | 224.8, 129.9, 86.5 | 2876, 336, 262 | 16.9 | 422 | 37.4 (3 mA), 1 | 0  |
+| half, end + sink | 53, 115 | 42.9 | 31.3 | 224.8, 129.9, 86.5 | 652, 273, 262 | 15.4 | 299 | 37.4 (3 mA), 1 | 0  |
 | half an edge, end | 53, 115 | 42.9 | 31.3 | 245.0, 173.3, 135.7 | 4000, 302, 286 | 196.3 | 3000 | 37.4 (3 mA), 1 | 0  |
-| half an edge, end + sink | 53, 115 | 42.9 | 31.3 | 245.0, 173.3, 135.7 | 588, 295, 286 | 14.8 | 422 | 37.4 (3 mA), 1 | 0  |
+| half an edge, end + sink | 53, 115 | 42.9 | 31.3 | 245.0, 173.3, 135.7 | 3385, 358, 286 | 23.0 | 299 | 37.4 (3 mA), 1 | 0  |
 | half, end, soft all | 53, 115 | 42.9 | 31.3 | 34.3, 41.0, 44.5 | 1006, 354, 547 | 19.4 | 3000 | 37.4 (3 mA), 1 | 0  |
-| half, end, soft all + sink | 53, 115 | 42.9 | 31.3 | 34.3, 41.0, 44.5 | 1006, 354, 547 | 19.4 | 422 | 37.4 (3 mA), 1 | 0  |
+| half, end, soft all + sink | 53, 115 | 42.9 | 31.3 | 34.3, 41.0, 44.5 | 1006, 354, 547 | 19.4 | 299 | 37.4 (3 mA), 1 | 0  |
 | half, end, soft half | 53, 115 | 42.9 | 31.3 | 57.0, 41.0, 44.5 | 2869, 343, 427 | 16.8 | 3000 | 37.4 (3 mA), 1 | 0  |
-| half, end, soft half + sink | 53, 115 | 42.9 | 31.3 | 57.0, 41.0, 44.5 | 2869, 343, 427 | 16.8 | 422 | 37.4 (3 mA), 1 | 0  |
+| half, end, soft half + sink | 53, 115 | 42.9 | 31.3 | 57.0, 41.0, 44.5 | 2869, 343, 427 | 16.8 | 299 | 37.4 (3 mA), 1 | 0  |
+| half, end, soft all, wait + sink | 53, 115 | 42.9 | 31.3 | 34.3, 41.0, 44.5 | 1006, 354, 547 | 19.4 | 299 | 37.4 (3 mA), 1 | 0  |
 | half an edge, end, soft all | 53, 115 | 42.9 | 31.3 | 34.3, 41.0, 44.5 | 1006, 354, 542 | 19.4 | 3000 | 37.4 (3 mA), 1 | 0  |
-| half an edge, end, soft all + sink | 53, 115 | 42.9 | 31.3 | 34.3, 41.0, 44.5 | 1006, 354, 542 | 19.4 | 422 | 37.4 (3 mA), 1 | 0  |
-| half an edge, end, soft half | 53, 115 | 42.9 | 31.3 | 57.0, 41.0, 44.5 | 2869, 343, 427 | 16.8 | 3000 | 37.4 (3 mA), 1 | 0  |
-| half an edge, end, soft half + sink | 53, 115 | 42.9 | 31.3 | 57.0, 41.0, 44.5 | 2869, 343, 427 | 16.8 | 422 | 37.4 (3 mA), 1 | 0  |
+| half an edge, end, soft all + sink | 53, 115 | 42.9 | 31.3 | 34.3, 41.0, 44.5 | 1006, 354, 542 | 19.4 | 299 | 37.4 (3 mA), 1 | 0  |
 
 ## ff_cold 1.10 V
 
 | Rule | recovery 2 to 4, 4 to 2 | droop 2 to 4 | overshoot 4 to 2 | start-up overshoot 0, 3, 6 mA | settle 0, 3, 6 mA | no-load mean error | release 6 to 0 | ripple (at load), span | mode-one misses |
 |---|---|---|---|---|---|---|---|---|---|
 | today | 181, 241 | 50.5 | 52.4 | 178.2, 90.3, 30.6 | 4000, 335, 252 | 133.5 | 3000 | 16.5 (4 mA), 1 | 0  |
-| today + sink | 181, 241 | 50.5 | 52.4 | 178.2, 90.3, 30.6 | 438, 335, 252 | 6.3 | 338 | 16.5 (4 mA), 1 | 0  |
+| today + sink | 181, 241 | 50.5 | 52.4 | 178.2, 90.3, 30.6 | 383, 335, 252 | 6.2 | 281 | 16.5 (4 mA), 1 | 0  |
 | half | 121, 211 | 50.5 | 52.4 | 134.3, 51.4, 9.2 | 4000, 268, 262 | 90.9 | 3000 | 16.5 (4 mA), 1 | 0  |
-| half + sink | 121, 211 | 50.5 | 52.4 | 134.3, 51.4, 9.2 | 366, 268, 262 | 6.3 | 338 | 16.5 (4 mA), 1 | 0  |
+| half + sink | 121, 211 | 50.5 | 52.4 | 134.3, 51.4, 9.2 | 324, 268, 262 | 6.4 | 281 | 16.5 (4 mA), 1 | 0  |
 | three quarters | 160, 227 | 50.5 | 52.4 | 104.0, 51.3, 19.3 | 4000, 228, 372 | 61.6 | 3000 | 16.5 (4 mA), 1 | 0  |
-| three quarters + sink | 160, 227 | 50.5 | 52.4 | 104.0, 51.3, 19.3 | 322, 228, 372 | 6.0 | 338 | 16.5 (4 mA), 1 | 0  |
-| half, an edge | 160, 244 | 50.5 | 52.4 | 163.5, 79.1, 21.8 | 4000, 321, 255 | 119.1 | 3000 | 16.5 (4 mA), 1 | 0  |
-| half, an edge + sink | 160, 244 | 50.5 | 52.4 | 163.5, 79.1, 21.8 | 411, 321, 255 | 6.3 | 338 | 16.5 (4 mA), 1 | 0  |
+| three quarters + sink | 160, 227 | 50.5 | 52.4 | 104.0, 51.3, 19.3 | 298, 228, 372 | 6.2 | 281 | 16.5 (4 mA), 1 | 0  |
 | lock-out | 154, 253 | 50.5 | 52.4 | 196.1, 93.9, 30.6 | 4000, 448, 252 | 152.7 | 3000 | 16.5 (4 mA), 1 | 0  |
-| lock-out + sink | 154, 253 | 50.5 | 52.4 | 196.1, 93.9, 30.6 | 4000, 448, 252 | 152.7 | 338 | 16.5 (4 mA), 1 | 0  |
+| lock-out + sink | 154, 253 | 50.5 | 52.4 | 196.1, 93.9, 30.6 | 4000, 448, 252 | 152.7 | 281 | 16.5 (4 mA), 1 | 0  |
 | half, end | 121, 119 | 50.5 | 52.4 | 134.3, 51.4, 9.2 | 4000, 268, 262 | 90.9 | 3000 | 16.5 (4 mA), 1 | 0  |
-| half, end + sink | 121, 119 | 50.5 | 52.4 | 134.3, 51.4, 9.2 | 366, 268, 262 | 6.3 | 338 | 16.5 (4 mA), 1 | 0  |
+| half, end + sink | 121, 119 | 50.5 | 52.4 | 134.3, 51.4, 9.2 | 324, 268, 262 | 6.4 | 281 | 16.5 (4 mA), 1 | 0  |
 | half an edge, end | 160, 140 | 50.5 | 52.4 | 163.5, 79.1, 21.8 | 4000, 321, 255 | 119.1 | 3000 | 16.5 (4 mA), 1 | 0  |
-| half an edge, end + sink | 160, 140 | 50.5 | 52.4 | 163.5, 79.1, 21.8 | 411, 321, 255 | 6.3 | 338 | 16.5 (4 mA), 1 | 0  |
+| half an edge, end + sink | 160, 140 | 50.5 | 52.4 | 163.5, 79.1, 21.8 | 355, 321, 255 | 6.1 | 281 | 16.5 (4 mA), 1 | 0  |
 | half, end, soft all | 121, 119 | 50.5 | 52.4 | 30.7, 23.1, 13.4 | 785, 557, 746 | 6.3 | 3000 | 16.5 (4 mA), 1 | 0  |
-| half, end, soft all + sink | 121, 119 | 50.5 | 52.4 | 30.7, 23.1, 13.4 | 785, 557, 746 | 6.3 | 338 | 16.5 (4 mA), 1 | 0  |
+| half, end, soft all + sink | 121, 119 | 50.5 | 52.4 | 30.7, 23.1, 13.4 | 785, 557, 746 | 6.3 | 281 | 16.5 (4 mA), 1 | 0  |
 | half, end, soft half | 121, 119 | 50.5 | 52.4 | 61.7, 19.5, 9.1 | 3349, 436, 634 | 22.6 | 3000 | 16.5 (4 mA), 1 | 0  |
-| half, end, soft half + sink | 121, 119 | 50.5 | 52.4 | 61.7, 19.5, 9.1 | 404, 436, 634 | 6.0 | 338 | 16.5 (4 mA), 1 | 0  |
+| half, end, soft half + sink | 121, 119 | 50.5 | 52.4 | 61.7, 19.5, 9.1 | 388, 436, 634 | 6.3 | 281 | 16.5 (4 mA), 1 | 0  |
+| half, end, soft all, wait + sink | 121, 119 | 50.5 | 52.4 | 30.7, 23.1, 13.4 | 785, 557, 746 | 6.3 | 281 | 16.5 (4 mA), 1 | 0  |
 | half an edge, end, soft all | 160, 140 | 50.5 | 52.4 | 30.7, 26.0, 11.1 | 785, 551, 733 | 6.3 | 3000 | 16.5 (4 mA), 1 | 0  |
-| half an edge, end, soft all + sink | 160, 140 | 50.5 | 52.4 | 30.7, 26.0, 11.1 | 785, 551, 733 | 6.3 | 338 | 16.5 (4 mA), 1 | 0  |
-| half an edge, end, soft half | 160, 140 | 50.5 | 52.4 | 61.7, 19.5, 9.1 | 3349, 436, 632 | 22.6 | 3000 | 16.5 (4 mA), 1 | 0  |
-| half an edge, end, soft half + sink | 160, 140 | 50.5 | 52.4 | 61.7, 19.5, 9.1 | 404, 436, 632 | 6.0 | 338 | 16.5 (4 mA), 1 | 0  |
+| half an edge, end, soft all + sink | 160, 140 | 50.5 | 52.4 | 30.7, 26.0, 11.1 | 785, 551, 733 | 6.3 | 281 | 16.5 (4 mA), 1 | 0  |
