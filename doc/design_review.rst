@@ -246,3 +246,94 @@ run is named, its result is in the README's results table.
      - The offset across temperature for the code searched at 25 C goes in the datasheet.
      - The datasheet's trimmed offset across temperature, from ``make trim-temperature`` (20 samples at tt,
        the code searched at 25 C held at -40 C and 125 C), run once and recorded.
+
+A review of the drawn core added B1 to B11, and a review of the transient repairs, with a small discrete loop
+model, added C1 to C5. Rows whose fix is not in the circuit yet name the run that shows the failure and stand
+on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - Recovery at ss_cold is 240.8 ns: the full-rate climb overshoots the load by three units and the
+       one-unit take-back leaves a last dip outside the band.
+     - high
+     - A take-back of half the units of the full-rate run, chosen on the loop model (``make rules``); not
+       in the RTL yet. The model gives 188 ns at ss_cold with the one-unit take-back, against 240.8 ns on
+       transistors, by the same mechanism, so the transistor runs must confirm the new rule.
+     - The recovery row at the four corners; the rule table in the README (model).
+   * - B2
+     - Start-up overshoots 67 to 174 mV at 3 mA, and 246 mV at no load at ff_cold.
+     - high
+     - Soft start and the discharge sink, chosen on the loop model; not in the RTL yet.
+     - The noload_release bench at ff_cold (246.2 mV with today's controller), the startup bench's
+       overshoot_mv.
+   * - B3
+     - A 6 mA to 0 release leaves VOUT high for microseconds, because only the bleeder pulls it down.
+     - high
+     - An NMOS sink at VOUT, drawn as one more slice of the power array (1.58 to 4.36 mA at 0.9 V over the
+       corners, extracted); the controller does not drive it yet.
+     - The sink_current row of the power array's configuration; the release bench at tt (215.5 mV peak,
+       not back within 1200 ns with today's controller).
+   * - B4
+     - The select path has negative setup slack in the stock flow.
+     - high
+     - A faster select tree before a longer state clock; in work.
+     - flow_setup; the pending list.
+   * - B5, B6, B9
+     - The VREF kick, the drawn comparator's systematic offset and the undrawn clock buffer.
+     - medium
+     - Left to the comparator and clock-buffer work.
+     - vref_kick and the pending list.
+   * - B7
+     - The loop fixture set trim codes found on the pre-layout schematic.
+     - low
+     - The codes of the production search on the drawn nominal comparator and trim array at each corner
+       (-1 at tt and ss_hot, -2 at ss_cold and ff_cold).
+     - The nominal trim-search record in the README; the loop benches' mean error.
+   * - B8, C3
+     - CI's CPU time grows with the model runs, the flow and the transient rows.
+     - high
+     - The XSPICE step control at 3 on the startup, load and supply-noise decks, each checked at the four
+       corners.
+     - The CPU table in the README (159.4 CPU minutes at 1b6984c).
+   * - B10
+     - The controller has more flip-flops than its first budget.
+     - low
+     - The budget is the quiescent current.
+     - The quiescent row.
+   * - B11
+     - After a VIN step from 1.10 to 1.32 V at 3 mA and ss_hot the loop holds a second limit cycle of
+       81 mV with n from 0 to 5.
+     - high
+     - The half take-back ends it on the loop model (span 1 after the step, 0 of 651 disturbed starts off
+       mode one); not in the RTL yet.
+     - The vin_step bench at ss_hot (span 5 and 81.5 mV with today's controller); the rule table.
+   * - C1
+     - A take-back on the reversal that releases the sink re-adds half the descent into no load.
+     - high
+     - The releasing reversal takes nothing back, and the first step of n after it waits for 2K equal
+       decisions in place of K; without that wait the model's release misses at tt (1450 ns at 1.20 V).
+       In the loop model's sink rule; not in the RTL yet.
+     - The rule table's release column (model).
+   * - C2
+     - The K cadence from EN still overshoots at no load at ff_cold.
+     - high
+     - 10, 10 and 5 periods for the first three units, the first reversal taking back all of n.
+     - The rule table's no-load start column (model).
+   * - C4
+     - No bench measured CLK to the main-code gates, and the co-simulation view adds 200 ps.
+     - medium
+     - In work with the select tree.
+     - The pending list.
+   * - C5
+     - A clock stop with the sink on would drain VOUT.
+     - medium
+     - The sink's gate renewed by each CKD edge and cleared by EN; with the RTL rule.
+     - The logic bench's sink sequences, when the RTL takes the rule.
