@@ -55,7 +55,7 @@ STDCELL_TYP := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 LOGIC_BENCH := tb/ring_controller_tb.sv tb/ring_reference.sv
 CELL_MODELS := $(addprefix tb/,sg13g2_slgcp_1.v sg13g2_dlygate4sd3_1.v sg13g2_buf_1.v \
-  sg13g2_buf_8.v sg13g2_buf_16.v sg13g2_dfrbp_1.v sg13g2_dfrbp_2.v sg13g2_dfrbpq_2.v sg13g2_mux2_1.v sg13g2_o21ai_1.v sg13g2_nand2_2.v)
+  sg13g2_buf_4.v sg13g2_buf_8.v sg13g2_buf_16.v sg13g2_dfrbp_1.v sg13g2_dfrbp_2.v sg13g2_dfrbpq_2.v sg13g2_mux2_1.v sg13g2_o21ai_1.v sg13g2_nand2_2.v)
 
 .PHONY: logic_gates
 .SECONDARY:

@@ -127,6 +127,18 @@ proc check_state_clock {block delay_name delay_master gate_master} {
 }
 
 # CELLS
+proc floating_inputs {block} {
+  set names {}
+  foreach inst [$block getInsts] {
+    foreach term [$inst getITerms] {
+      if {[$term isInputSignal] && [$term getNet] == "NULL"} {
+        lappend names "[$inst getName]/[[$term getMTerm] getName]"
+      }
+    }
+  }
+  return $names
+}
+
 proc unpowered_cells {block} {
   set names {}
   foreach inst [$block getInsts] {
@@ -175,4 +187,38 @@ proc logic_cells {block} {
     set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $unit / $unit}]
   }
   return [list $count $area]
+}
+
+# PARASITICS
+# The drivers that report_parasitic_annotation -report_unannotated lists, as
+# two lists: unannotated and partially annotated.
+proc annotation_gaps {text} {
+  set gaps [dict create unannotated {} partial {}]
+  set section ""
+  set found 0
+  foreach line [split $text \n] {
+    if {[regexp {^Found (\d+) (unannotated|partially unannotated) drivers\.$} $line -> count kind]} {
+      set section [expr {$kind == "unannotated" ? "unannotated" : "partial"}]
+      set expected($section) $count
+      incr found
+    } elseif {[regexp {^ (\S+)$} $line -> pin]} {
+      if {$section == ""} {
+        error "driver before any count: '$line'"
+      }
+      dict lappend gaps $section $pin
+    } elseif {[regexp {^  \S+$} $line] || [string trim $line] == ""} {
+      continue
+    } else {
+      error "unreadable annotation line: '$line'"
+    }
+  }
+  if {$found != 2} {
+    error "the annotation report has $found of its 2 counts"
+  }
+  foreach section {unannotated partial} {
+    if {[llength [dict get $gaps $section]] != $expected($section)} {
+      error "the annotation report counts $expected($section) $section drivers and lists [llength [dict get $gaps $section]]"
+    }
+  }
+  return [list [dict get $gaps unannotated] [dict get $gaps partial]]
 }

@@ -1,25 +1,37 @@
-# STATE CLOCK BUFFER
-# A buf_8 in place of the RTL's buf_1 shortens the state clock by about
-# 0.2 ns at slow, which the main code needs more than the select path.
-replace_cell state_buffer sg13g2_buf_8
-
 # ONE-LEVEL FAN-OUT
 # The kit's fanout limit of 8 makes the repair chain two or three buffers
-# behind the dither buffer and the select buffer. One level of leaf buffers
-# is built here instead, and the decision register drives the dither leaves
-# itself.
+# behind the dither buffer. One level of leaf buffers is built here instead,
+# and the decision register drives the dither leaves itself. The RTL's state
+# select buffers are already one level of at most eight loads each.
+# A leaf's net must not share its instance's name, because SPEF reads a node
+# of such a net as a pin of the cell and drops the net's wires.
 proc split_loads {net pins per_leaf cell prefix} {
   for {set first 0} {$first < [llength $pins]} {incr first $per_leaf} {
-    insert_buffer -buffer_cell $cell -net $net -buffer_name $prefix -net_name $prefix \
+    insert_buffer -buffer_cell $cell -net $net -buffer_name $prefix -net_name ${prefix}_out \
       -load_pins [lrange $pins $first [expr {$first + $per_leaf - 1}]]
   }
 }
 
 remove_buffers dither_buffer
 split_loads decision [get_pins dither_gate*/B1] 6 sg13g2_buf_8 dither_leaf
-split_loads decision [get_pins ring_gate*/SCE] 6 sg13g2_buf_2 enable_leaf
-split_loads decision_state_n [get_pins -of_objects [get_nets decision_state_n] -filter "direction == input"] \
-  8 sg13g2_buf_8 select_leaf
+
+# GATE ENABLES
+# The gate cells latch the decision one gate delay before the state clock
+# reaches the flip-flops, so the enables come from Q_N through one inverter,
+# which leaves Q to the dither leaves alone.
+# make_net leaves a net that connect_pin cannot find, so the database is
+# edited directly.
+set block [ord::get_db_block]
+set enable [odb::dbNet_create $block gate_enable]
+set leaf [odb::dbInst_create $block [[ord::get_db] findMaster sg13g2_inv_2] enable_leaf]
+[$leaf findITerm A] connect [$block findNet decision_n]
+[$leaf findITerm Y] connect $enable
+foreach term [[$block findNet decision] getITerms] {
+  if {[[$term getMTerm] getName] == "SCE"} {
+    $term disconnect
+    $term connect $enable
+  }
+}
 
 # SUPPLY PINS
 # global_connect skips a dont_touch instance, so the supplies are joined
@@ -32,5 +44,5 @@ global_connect
 # The delay cell and the buffers are plain buffers to the flow, which
 # removes them at floorplan and placement unless they are kept. The last
 # gates stay as the co-simulation view draws them.
-set_dont_touch [get_cells {state_delay state_buffer arc_buffer* state_select last_gate* dither_leaf* \
-  enable_leaf* select_leaf*}]
+set_dont_touch [get_cells {state_delay state_stretch state_buffer arc_buffer* state_select* last_gate* dither_leaf* \
+  enable_leaf*}]

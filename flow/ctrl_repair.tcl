@@ -18,7 +18,7 @@ set_dont_use {sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_sighold sg13g2_antennanp sg13g
 
 # The state clock delay and the arc copies are placed in the RTL for timing,
 # so the repair keeps them as they are.
-set_dont_touch [get_cells {state_delay state_buffer arc_buffer* last_gate* *_register dither_buffer state_select}]
+set_dont_touch [get_cells {state_delay state_stretch state_buffer arc_buffer* last_gate* *_register dither_buffer state_select*}]
 
 # REPAIR
 # The design is not placed, so wires are estimated from the layer RC alone.

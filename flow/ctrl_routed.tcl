@@ -22,6 +22,21 @@ if {[llength $decision_nets] != 2 || [llength $gate_enables] == 0} {
 read_sdc [file join [file dirname [info script]] ctrl.sdc]
 read_spef $results/6_final.spef
 
+# PARASITICS
+# A net that the SPEF reader cannot place keeps no wires and times fast, so
+# every driver with loads must be annotated in full.
+with_output_to_variable annotation { report_parasitic_annotation -report_unannotated }
+lassign [annotation_gaps $annotation] unannotated partial
+foreach name $unannotated {
+  set net [get_nets -quiet -of_objects [get_pins $name]]
+  if {$net != "" && [llength [get_pins -quiet -of_objects $net -filter "direction == input"]] > 0} {
+    lappend partial $name
+  }
+}
+if {[llength $partial] > 0} {
+  error "routed wires missing on the nets of [lrange $partial 0 4]"
+}
+
 # TIMING
 set outputs [get_ports {ON[*]}]
 set decision_clock [get_pins decision_register/CLK]
@@ -51,6 +66,10 @@ if {$corner == "slow"} {
   set unpowered [unpowered_cells $block]
   if {[llength $unpowered] > 0} {
     error "supply pins left open on [lrange $unpowered 0 4]"
+  }
+  set floating [floating_inputs $block]
+  if {[llength $floating] > 0} {
+    error "inputs left open on [lrange $floating 0 4]"
   }
   lassign [logic_cells $block] cells area
   dict set measured cells $cells

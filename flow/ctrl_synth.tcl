@@ -11,6 +11,10 @@ hierarchy -check -top ring_controller
 # MAP
 synth -top ring_controller -flatten
 dfflibmap -liberty $liberty
+# dfflibmap inverts D and Q of a flip-flop that resets high, and abc would
+# map an inverter pair at D to a buffer on the select path.
+opt_expr
+opt_clean
 abc -liberty $liberty
 opt_clean
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO

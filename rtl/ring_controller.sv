@@ -21,6 +21,7 @@ module ring_controller #(
   // the time p has to resolve and to pass its select into the state, about
   // 0.5 ns at the fast Liberty corner and 1.1 ns at the slow one.
   logic state_delayed;
+  logic state_stretched;
   logic state_clock;
 
   sg13g2_dlygate4sd3_1 state_delay (
@@ -28,9 +29,16 @@ module ring_controller #(
       .A(CKD)
   );
 
+  // A second buf_1 gives the select path its setup time after the stock
+  // flow's wires. It costs the main code about 0.1 ns at the slow corner.
+  sg13g2_buf_1 state_stretch (
+      .X(state_stretched),
+      .A(state_delayed)
+  );
+
   sg13g2_buf_1 state_buffer (
       .X(state_clock),
-      .A(state_delayed)
+      .A(state_stretched)
   );
 
   // RESET SYNCHRONISER
@@ -54,10 +62,13 @@ module ring_controller #(
   // DECISION REGISTER
   // DEC reaches this flip-flop and no other ring register, so a decision
   // that changes at the edge cannot split the ring state. Q feeds the dither
-  // gates' buffer and the clock-gate enables, Q_N the state select buffer.
+  // gates' buffer and the clock-gate enables, Q_N the state select buffers.
+  localparam int SELECT_FANOUT = 7;  // multiplexers on each select buffer
+  localparam int SELECT_LEAVES = (STATE_BITS + SELECT_FANOUT - 1) / SELECT_FANOUT;
+
   logic decision;
   logic decision_n;
-  logic decision_state_n;
+  logic [SELECT_LEAVES-1:0] decision_state_n;
 
   sg13g2_dfrbp_2 decision_register (
       .Q(decision),
@@ -67,7 +78,9 @@ module ring_controller #(
       .RESET_B(ring_reset_n)
   );
 
-  sg13g2_buf_8 state_select (
+  // One level of select buffers, each on a share of the multiplexers, keeps
+  // every net under the kit's fanout limit of 8 and the load on Q_N light.
+  sg13g2_buf_4 state_select[SELECT_LEAVES-1:0] (
       .X(decision_state_n),
       .A(decision_n)
   );
@@ -91,9 +104,11 @@ module ring_controller #(
   logic [RUN_BITS-1:0] next_run;
   logic [MARK_BITS-1:0] next_mark;
 
+  localparam logic [UNITS-1:0] ARC_RESET = UNITS'(2'b11);  // the first slot
+
   for (genvar i = 0; i < UNITS; i++) begin : g_arc
     always_ff @(posedge ring_clock[i/8] or negedge ring_reset_n)
-      if (!ring_reset_n) arc[i] <= (i < 2);
+      if (!ring_reset_n) arc[i] <= ARC_RESET[i];
       else arc[i] <= next_arc[i];
   end
 
@@ -103,7 +118,7 @@ module ring_controller #(
       applied <= 1'b0;
     end else begin
       code <= next_code;
-      applied <= ~decision_state_n;
+      applied <= ~decision_state_n[SELECT_LEAVES-1];
     end
 
   always_ff @(posedge ring_clock[3] or negedge ring_reset_n)
@@ -316,15 +331,29 @@ module ring_controller #(
   end
 
   // One kit multiplexer a state bit, so the registered decision passes one
-  // buffer and one select to each state flip-flop.
+  // buffer and one select to each state flip-flop. Synthesis stores the bits
+  // that reset high inverted, with an inverter at D. Those bits pass the
+  // multiplexer inverted instead, which keeps the inverter off the select path.
+  // The mask follows the field order of candidate. A stale mask still
+  // cancels across the multiplexer and only costs the inverter's delay.
+  localparam logic [STATE_BITS-1:0] RESET_HIGH = {{UNITS{1'b0}}, ARC_RESET, {(STATE_BITS - 2 * UNITS){1'b0}}};
+
   logic [STATE_BITS-1:0] next_state;
+  logic [STATE_BITS-1:0] next_state_stored;
+  logic [STATE_BITS-1:0] state_select_bit;
+
+  for (genvar b = 0; b < STATE_BITS; b++) begin : g_select
+    assign state_select_bit[b] = decision_state_n[b/SELECT_FANOUT];
+  end
 
   sg13g2_mux2_1 state_mux[STATE_BITS-1:0] (
-      .X (next_state),
-      .A0(candidate[1]),
-      .A1(candidate[0]),
-      .S (decision_state_n)
+      .X (next_state_stored),
+      .A0(candidate[1] ^ RESET_HIGH),
+      .A1(candidate[0] ^ RESET_HIGH),
+      .S (state_select_bit)
   );
+
+  assign next_state = next_state_stored ^ RESET_HIGH;
 
   assign {next_kept, next_arc, next_code, next_run, next_mark} = next_state;
 

@@ -139,6 +139,42 @@ puts "result area = [format %.3f $area]"
     assert float(values["result area"]) == pytest.approx((3.84 + 4.32 + 1.92 + 2 * 8.16) * 3.78, abs=0.01)
 
 
+def test_floating_inputs_name_the_open_pin(tmp_path):
+    code, values = openroad(tmp_path, "flow_floating.v", "puts \"result open = [join [floating_inputs $block]]\"")
+    assert code == 0 and values["result open"] == r"ring_gate\[1\]/SCE"
+    code, values = openroad(tmp_path, "flow_state_clock.v", "puts \"result open = [llength [floating_inputs $block]]\"")
+    assert code == 0 and values["result open"] == "0"
+
+
+# PARASITIC ANNOTATION
+
+def test_annotation_gaps_split_unannotated_and_partial(tmp_path):
+    text = (CASES / "flow_annotation.txt").read_text()
+    code, value = tcl(tmp_path, "set text [read [open {%s}]]\nlassign [annotation_gaps $text] none part\n"
+                      "puts \"[llength $none] [lindex $none 2] [llength $part] [lindex $part 1]\"" % (CASES / "flow_annotation.txt"))
+    assert code == 0 and value == "3 enable_leaf/Y 2 dither_leaf2/X"
+
+
+def test_annotation_gaps_of_a_clean_report(tmp_path):
+    code, value = tcl(tmp_path, "puts [annotation_gaps \"Found 0 unannotated drivers.\\nFound 0 partially unannotated drivers.\\n\"]")
+    assert code == 0 and value == "{} {}"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Found 2 partially unannotated drivers.\n", ""),
+    ("Found 3 unannotated", "Found 4 unannotated"),
+    (" enable_leaf/Y\n", " enable_leaf/Y extra\n"),
+    ("Found 3 unannotated drivers.\n", ""),
+])
+def test_annotation_gaps_of_a_garbled_report_fail(tmp_path, old, new):
+    text = (CASES / "flow_annotation.txt").read_text()
+    assert old in text
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(text.replace(old, new))
+    code, _ = tcl(tmp_path, "puts [annotation_gaps [read [open {%s}]]]" % garbled)
+    assert code != 0
+
+
 # SLACK AND ARRIVAL
 
 def timing(tmp_path, query, corner="slow"):

@@ -9,3 +9,11 @@ The budgets are the dither pair at most 0.8 ns and the main code at most 2.0 ns 
 No single change closes all three. The decision register alone takes 0.37 to 0.45 ns from CKD at the slow corner, and the nand2_2 into 32 fF takes another 0.24 ns. The select path needs about 1.0 ns of state-clock lag, while the main code leaves about 1.05 ns for it after the output gates. The derate widens that gap by another 0.1 ns. The third netlist is kept because it has the eight flip-flops a gate cell and the kit output gates that the co-simulation view draws on transistors. The misses stay on the pending list with these figures.
 
 A fourth change, made for the lost edges in the co-simulation view, moved each unit's kept term into a flip-flop of its own on two more gate cells. At the slow Liberty corner the main code now takes 2.088 ns and the dither pair 0.922 ns, and the select path, which now fans out to 18 more multiplexers, is at -0.109 ns (-0.037 ns at the fast corner).
+
+The select tree was then rebuilt in the RTL. We timed each version with make controller.
+
+- Seven buf_8 select buffers on Q_N, each on at most eight multiplexers: -0.079 ns. Q_N takes 0.46 ns into their inputs.
+- Seven inv_4, with the multiplexer inputs swapped: -0.141 ns. Q_N falls slowly into the inverters (0.56 ns).
+- Seven buf_4 or buf_2: -0.009 and -0.008 ns. Only the two arc bits that reset high missed, because synthesis stores them inverted and put an inverter between the multiplexer and the flip-flop.
+- Seven buf_4, and the bits that reset high pass the multiplexer inverted: 0.013 ns at slow and 0.022 ns at fast. Yosys needs opt_expr after dfflibmap to fold the inverter pair at D, which abc otherwise maps to a buf_1.
+- The same with a second buf_1 in the state clock, for the stock flow's wires: 0.094 ns at slow and 0.056 ns at fast. The state clock lag is 1.111 ns and 0.497 ns, the dither pair takes 0.930 ns and the main code 2.214 ns through the full flag (1.855 ns through the kept registers) at slow.
