@@ -66,7 +66,7 @@ LIBERTY_fast := fast_1p32V_m40C
 COSIM_CORNERS := typ slow fast
 
 controller: $(CTRL)/ring_controller.v $(CTRL)/ctrl_gates.spice \
-  $(COSIM_CORNERS:%=$(CTRL)/dldo_ctrl_cosim_%.vvp) $(COSIM_CORNERS:%=$(CTRL)/ring_controller_%.sdf) \
+  $(COSIM_CORNERS:%=$(CTRL)/dldo_ctrl_cosim_%.vvp) $(COSIM_CORNERS:%=$(CTRL)/cosim_%.sdf) \
   $(CTRL)/logic_rtl.vvp $(CTRL)/logic_gates.vvp $(CTRL)/ring_controller.sdf \
   $(CTRL)/sta_slow.txt $(CTRL)/sta_fast.txt
 
@@ -94,8 +94,8 @@ $(CTRL)/logic_gates.vvp: $(LOGIC_BENCH) tb/gate_timing.sv $(CTRL)/ring_controlle
 
 # The co-simulation view is the gate-level netlist with the delays of one
 # Liberty corner; the loop benches pick the corner by their supply.
-$(CTRL)/dldo_ctrl_cosim_%.vvp: tb/dldo_ctrl_cosim.sv $(CTRL)/ring_controller.v $(CTRL)/ring_controller_%.sdf
-	iverilog -g2012 -gspecify -ginterconnect -DCTRL_SDF='"$(CURDIR)/$(CTRL)/ring_controller_$*.sdf"' -o $@ \
+$(CTRL)/dldo_ctrl_cosim_%.vvp: tb/dldo_ctrl_cosim.sv $(CTRL)/ring_controller.v $(CTRL)/cosim_%.sdf
+	iverilog -g2012 -gspecify -ginterconnect -DCTRL_SDF='"$(CURDIR)/$(CTRL)/cosim_$*.sdf"' -o $@ \
 	  tb/dldo_ctrl_cosim.sv $(CTRL)/ring_controller.v $(STDCELL_VERILOG) 2> $(CTRL)/cosim_$*_compile.log \
 	  || { cat $(CTRL)/cosim_$*_compile.log; exit 1; }
 
@@ -111,6 +111,13 @@ $(CTRL)/ring_controller_%.sdf: $(CTRL)/ring_controller.v flow/ctrl_sdf.tcl flow/
 	CTRL_CORNER=$(LIBERTY_$*) CTRL_SDF=$(CTRL)/sdf_$*_raw.sdf sta -no_init -exit flow/ctrl_sdf.tcl \
 	  > $(CTRL)/sdf_$*.log 2>&1 || { cat $(CTRL)/sdf_$*.log; exit 1; }
 	grep -v -E '^ \((VOLTAGE|TEMPERATURE) ' $(CTRL)/sdf_$*_raw.sdf > $@
+
+# d_cosim delays every output of the view by its own delay, so the view's SDF
+# takes that much off the paths into those outputs, down to zero at most, and
+# the view reaches the last gates when the netlist would.
+$(CTRL)/cosim_%.sdf: $(CTRL)/ring_controller_%.sdf flow/cosim_sdf.py spice/ctrl_cosim.spice
+	python3 flow/cosim_sdf.py spice/ctrl_cosim.spice $< $@ > $(CTRL)/cosim_$*_sdf.log \
+	  || { cat $(CTRL)/cosim_$*_sdf.log; exit 1; }
 
 $(CTRL)/ring_controller.sdf: $(CTRL)/ring_controller_typ.sdf
 	cp $< $@
