@@ -23,12 +23,12 @@ def read_marks(path):
     return marks
 
 
-def read_trace(path, columns):
+def read_trace(path, columns, scale="time"):
     lines = Path(path).read_text().splitlines()
     if not lines:
         raise measure.MeasureError(f"{path} is empty")
     names = lines[0].split()
-    missing = [name for name in ("time", *columns) if name not in names]
+    missing = [name for name in (scale, *columns) if name not in names]
     if missing:
         raise measure.MeasureError(f"{path} has no column {', '.join(missing)}")
     try:
@@ -39,7 +39,9 @@ def read_trace(path, columns):
         raise measure.MeasureError(f"{path} has a ragged or short table")
     if not np.all(np.isfinite(data)):
         raise measure.MeasureError(f"{path} holds a value that is not finite")
-    return {name: data[:, names.index(name)] for name in ("time", *columns)}
+    trace = {name: data[:, names.index(name)] for name in columns}
+    trace["time"] = data[:, names.index(scale)]
+    return trace
 
 
 def codes(trace, marks, start, stop):
@@ -63,11 +65,24 @@ def steady(trace, marks):
     }
 
 
-def startup(trace, marks):
+def startup(trace, marks, gates):
     enable = marks["en_ns"] * 1e-9
     settle = measure.settle_time(trace["time"], trace["vout"], marks["vref"], enable)
     overshoot = measure.overshoot(trace["time"], trace["vout"], marks["vref"], enable)
-    return {"settle_ns": settle * 1e9, "overshoot_mv": overshoot * 1e3, **steady(trace, marks)}
+    return {"settle_ns": settle * 1e9, "overshoot_mv": overshoot * 1e3, **steady(trace, marks),
+            "clk_to_main_ns": clk_to_main(gates, marks) * 1e9}
+
+
+UNITS = 18
+GATES = ("clk", "decision", *(f"gate{unit}" for unit in range(UNITS)))
+
+
+def clk_to_main(gates, marks):
+    """Latest CLK rise to unit gate time over the main code's first climb."""
+    delays = measure.main_code_delays(gates["time"], gates["clk"], gates["decision"],
+                                      [gates[f"gate{unit}"] for unit in range(UNITS)],
+                                      marks["half_supply_v"], marks["en_ns"] * 1e-9)
+    return delays.max()
 
 
 def load(trace, marks):
@@ -102,9 +117,6 @@ def vin_noise(trace, marks):
     return {"quiet_mv": quiet, "noisy_mv": noisy, "rise_mv": noisy - quiet}
 
 
-UNITS = 18
-
-
 def uniform(trace, step=100e-12):
     """The trace on an even grid, for figures that weigh every sample alike."""
     time = np.arange(trace["time"][0], trace["time"][-1] + step / 2, step)
@@ -131,10 +143,18 @@ COLUMNS = {"startup": ("vout", "units", "decision"), "steady": ("vout", "units",
            "gatelevel": ("vout", "units", "decision", *(f"on{unit}" for unit in range(UNITS)))}
 
 
+# The startup deck also writes its first climb with every unit gate.
+EXTRA = {"startup": ("gates.txt", GATES, "climb_time")}
+
+
 def figures(bench, folder):
     trace = read_trace(Path(folder) / "loop.txt", COLUMNS.get(bench, ("vout",)))
     marks = read_marks(Path(folder) / "marks.txt")
-    return BENCHES[bench](trace, marks)
+    extra = []
+    if bench in EXTRA:
+        name, columns, scale = EXTRA[bench]
+        extra.append(read_trace(Path(folder) / name, columns, scale))
+    return BENCHES[bench](trace, marks, *extra)
 
 
 def main(argv=None):

@@ -133,3 +133,43 @@ def short_pulses(time, value, level, longest):
         else:
             k += 1
     return np.array(widths)
+
+
+def edges(time, value, level, rising):
+    """Crossings of level in one direction only."""
+    times = crossings(time, value, level)
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    return times[above[index + 1] == rising]
+
+
+def main_code_delays(time, clk, decision, gates, level, start):
+    """CLK rise to each unit gate that turns on while the main code climbs from
+    start. The gates that turn on in the period of the first one are the dither
+    pair. The climb ends at the CLK rise before the decision (0 to 1) first falls."""
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("the trace is short or its time runs back")
+    clock = edges(time, clk, level, True)
+    if len(clock) < 2:
+        raise MeasureError("fewer than two CLK rises")
+    period = np.median(np.diff(clock))
+    turn_on = [edges(time, gate, level, False) for gate in gates]
+    turn_on = np.sort(np.concatenate(turn_on)) if turn_on else np.array([])
+    turn_on = turn_on[turn_on > start]
+    if len(turn_on) == 0:
+        raise MeasureError("no unit gate turns on after the start")
+
+    def clock_before(moment):
+        earlier = clock[clock < moment]
+        if len(earlier) == 0 or moment - earlier[-1] >= period:
+            raise MeasureError(f"no CLK rise in the period before {moment:g} s")
+        return earlier[-1]
+
+    dither = clock_before(turn_on[0])
+    falls = edges(time, decision, 0.5, False)
+    falls = falls[falls > turn_on[0]]
+    end = clock_before(falls[0]) if len(falls) else time[-1]
+    steps = turn_on[(turn_on >= dither + period * 0.999) & (turn_on < end)]
+    if len(steps) == 0:
+        raise MeasureError("no main-code gate turns on before the decision falls")
+    return np.array([moment - clock_before(moment) for moment in steps])

@@ -142,16 +142,39 @@ def write_run(folder, rows, header="time vout units decision", marks=None):
     (folder / "marks.txt").write_text("".join(f"{name} = {value:e}\n" for name, value in marks.items()))
 
 
+def write_gates(folder, time, clk, decision, gates):
+    header = "climb_time clk decision " + " ".join(f"gate{unit}" for unit in range(len(gates)))
+    rows = np.column_stack([time, clk, decision, *gates])
+    (folder / "gates.txt").write_text(header + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
 def test_startup_figures_from_files(tmp_path):
     time = np.arange(0, 400e-9 + STEP / 2, STEP)
     vout = ripple(time, 0.91, 5e-3)
     units = np.where(((time / PERIOD) % 2) < 1, 7.0, 5.0)
     decision = np.where(((time / PERIOD) % 2) < 1, 1.0, 0.0)
-    write_run(tmp_path, np.column_stack([time, vout, units, decision]))
+    marks = {"vref": 0.9, "period_ns": 10, "sample_ns": 14, "steady_periods": 20, "en_ns": 20, "end_ns": 400,
+             "half_supply_v": 0.55}
+    write_run(tmp_path, np.column_stack([time, vout, units, decision]), marks=marks)
+    write_gates(tmp_path, *climb([3.6e-9, 3.9e-9, 3.7e-9]))
     values = loop.figures("startup", tmp_path)
     assert values["error_mv"] == pytest.approx(10, abs=0.3)
     assert values["ripple_mv"] == pytest.approx(10, abs=0.3)
     assert values["code_span"] == 0
+    assert values["clk_to_main_ns"] == pytest.approx(3.9, abs=0.02)
+
+
+def test_startup_without_its_gate_trace_fails(tmp_path):
+    time = np.arange(0, 400e-9 + STEP / 2, STEP)
+    marks = {"vref": 0.9, "period_ns": 10, "sample_ns": 14, "steady_periods": 20, "en_ns": 20, "end_ns": 400,
+             "half_supply_v": 0.55}
+    write_run(tmp_path, np.column_stack([time, ripple(time, 0.91, 5e-3), time * 0, time * 0 + 1]), marks=marks)
+    assert loop.main(["startup", str(tmp_path)]) == 1
+    write_gates(tmp_path, *climb([3.6e-9]))
+    text = (tmp_path / "gates.txt").read_text().splitlines()
+    text[40] = text[40].replace("e", "x", 3)
+    (tmp_path / "gates.txt").write_text("\n".join(text))
+    assert loop.main(["startup", str(tmp_path)]) == 1
 
 
 def test_missing_column_fails(tmp_path):
@@ -269,3 +292,95 @@ def test_gatelevel_figures_count_the_pulses_after_enable(tmp_path):
     assert values["glitch_widest_ps"] == pytest.approx(60, abs=2)
     assert values["error_mv"] == pytest.approx(10, abs=0.3)
     assert values["ripple_mv"] == pytest.approx(10, abs=0.3)
+
+
+# CLK TO MAIN CODE
+
+SUPPLY = 1.1
+EDGE = 0.2e-9
+
+
+def falling_at(time, moment):
+    """A gate at the supply that falls through half of it at moment."""
+    return SUPPLY * np.clip((time - moment) / EDGE + 0.5, 0, 1) * -1 + SUPPLY
+
+
+def rising_at(time, moment):
+    return SUPPLY - falling_at(time, moment)
+
+
+def climb(main, dither=2.8e-9, reversal=152e-9, after=(1.2e-9, 4.5e-9), turn_off=None):
+    """CLK rises through half the supply at 5 ns and every 10 ns. The dither pair
+    (gates 0 and 1) turns on 2.8 ns after the rise at 35 ns, one gate turns on
+    in each later period by the delays in main, and the decision falls at
+    reversal. Two more gates turn on in the periods after the reversal."""
+    time = np.arange(0, 400e-9, 0.01e-9)
+    clk = np.clip(((time - 5e-9) % PERIOD) / 0.1e-9 + 0.5, 0, 1) * SUPPLY
+    clk[((time - 5e-9) % PERIOD) > 5e-9] = 0.0
+    clk[time < 4.9e-9] = 0.0
+    decision = np.where(time < reversal, 1.0, 0.0)
+    gates = [np.full_like(time, SUPPLY) for _ in range(18)]
+    gates[0] = falling_at(time, 35e-9 + dither)
+    gates[1] = falling_at(time, 35e-9 + dither)
+    for step, delay in enumerate(main):
+        gates[2 + step] = falling_at(time, 45e-9 + 10e-9 * step + delay)
+    late = int(np.ceil((reversal - 5e-9) / PERIOD)) * PERIOD + 5e-9
+    gates[12] = falling_at(time, late + after[0])
+    gates[13] = falling_at(time, late + PERIOD + after[1])
+    if turn_off is not None:
+        gates[14] = falling_at(time, turn_off[0]) + rising_at(time, turn_off[1])
+    return time, clk, decision, gates
+
+
+def main_delays(time, clk, decision, gates, start=20e-9):
+    return measure.main_code_delays(time, clk, decision, gates, SUPPLY / 2, start)
+
+
+def test_main_code_times_each_step_from_its_clk_rise():
+    delays = main_delays(*climb([3.6e-9, 3.9e-9, 3.7e-9]))
+    assert delays == pytest.approx([3.6e-9, 3.9e-9, 3.7e-9], abs=0.02e-9)
+
+
+@pytest.mark.parametrize("main", [[3.95e-9, 3.1e-9], [3.1e-9, 3.95e-9]])
+def test_main_code_worst_step_in_either_order(main):
+    assert main_delays(*climb(main)).max() == pytest.approx(3.95e-9, abs=0.02e-9)
+
+
+def test_dither_pair_and_steps_after_the_reversal_are_left_out():
+    delays = main_delays(*climb([3.2e-9], dither=4.8e-9, after=(4.6e-9, 4.9e-9)))
+    assert delays == pytest.approx([3.2e-9], abs=0.02e-9)
+
+
+def test_gate_turning_off_is_not_a_step():
+    # gate 14 turns on 3.0 ns after the rise at 55 ns and off 4.5 ns after the one at 95 ns
+    delays = main_delays(*climb([3.3e-9, 3.4e-9], turn_off=(58e-9, 99.5e-9)))
+    assert sorted(delays) == pytest.approx([3.0e-9, 3.3e-9, 3.4e-9], abs=0.02e-9)
+
+
+def test_main_code_counts_from_the_clk_rise_not_its_fall():
+    time, clk, decision, gates = climb([3.6e-9])
+    # the inverted clock rises where CLK falls, 5 ns later
+    assert main_delays(time, SUPPLY - clk, decision, gates)[0] == pytest.approx(8.6e-9, abs=0.02e-9)
+
+
+def test_main_code_needs_a_step_before_the_reversal():
+    with pytest.raises(measure.MeasureError):
+        main_delays(*climb([], reversal=48e-9))
+
+
+def test_main_code_needs_the_clock():
+    time, clk, decision, gates = climb([3.6e-9])
+    with pytest.raises(measure.MeasureError):
+        main_delays(time, np.zeros_like(clk), decision, gates)
+
+
+def test_main_code_needs_a_gate_that_turns_on():
+    time, clk, decision, _ = climb([])
+    with pytest.raises(measure.MeasureError):
+        main_delays(time, clk, decision, [np.full_like(time, SUPPLY)] * 18)
+
+
+def test_main_code_rejects_time_running_back():
+    time, clk, decision, gates = climb([3.6e-9])
+    with pytest.raises(measure.MeasureError):
+        main_delays(time[::-1], clk, decision, gates)
