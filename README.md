@@ -296,30 +296,62 @@ one parity. The mark then moves on by one unit, so the units that lose that step
 to turn (design failures, stress balance with a fixed turn mark).
 
 DEC reaches one flip-flop, p, on the rising edge of CKD, so a decision that resolves late cannot split the
-ring state. Its Q drives the dither gates and its Q_N the state select. The rest of the state runs on a
-copy of CKD delayed by a kit delay cell, through seven clock-gate cells of at most eight flip-flops each,
-and samples p in the same period through one kit multiplexer a bit. Each unit's kept term is a flip-flop
-of its own, loaded from the next state, so it changes once at the state clock. Each ON is a kit nand2_2 of
-the kept flip-flop and the dither term (o21ai_1).
+ring state. Its Q drives the dither gates, and its Q_N drives seven buf_4 select buffers, each on at most
+eight multiplexers. The rest of the state runs on a copy of CKD delayed by a kit delay cell and two buf_1,
+through seven clock-gate cells of at most eight flip-flops each, and samples p in the same period through
+one kit multiplexer a bit. The two arc bits that reset high pass their multiplexer inverted, so synthesis
+puts no inverter between the select and their flip-flops. Each unit's kept term is a flip-flop of its own,
+loaded from the next state, so it changes once at the state clock. Each ON is a kit nand2_2 of the kept
+flip-flop and the dither term (o21ai_1).
 
-| Path, synthesised netlist, OpenSTA with the 5% derate and 32 fF on each ON | slow_1p08V_125C | fast_1p32V_m40C | Budget |
+| Path, synthesised netlist (`make controller`), OpenSTA with the 5% derate and 32 fF on each ON | slow_1p08V_125C | fast_1p32V_m40C | Budget |
 |---|---|---|---|
 | CKD to ON through p (dither pair) | 0.930 ns | 0.413 ns | 0.8 ns at slow |
-| CKD to ON through the state registers (main code) | 2.123 ns | 0.939 ns | 2.0 ns at slow |
-| select path into the state registers, slack | -0.108 ns | -0.037 ns | not negative |
+| CKD to ON through the kept registers | 1.855 ns | | |
+| CKD to ON, worst main-code path (full flag into the dither gates) | 2.214 ns | 0.978 ns | 2.0 ns at slow |
+| state clock lag at the clock-gate outputs | 1.111 ns | 0.497 ns | |
+| select path into the state registers and gate enables, slack | 0.094 ns | 0.056 ns | not negative |
 | hold slack | 0.299 ns | 0.132 ns | not negative |
 
-The synthesised controller holds 55 flip-flops and 763 cells (9,807 um2 of cell area, Yosys on the typical
-Liberty view); the moving turn mark added five flip-flops and about 1,850 um2 to the 50 flip-flops and
-7,956 um2 before it.
+The synthesised controller holds 55 flip-flops and 776 cells (about 9,950 um2 of cell area, Yosys on the
+typical Liberty view).
 
-The budgets and the select path are not met yet; the three attempts are in doc/failures and the misses
-stand on the pending list. The loop benches run this netlist in Icarus through d_cosim with the SDF delays
-of the Liberty corner nearest the supply (slow at 1.10 V, fast at 1.32 V, typical at 1.20 V). The view
-gives the inputs of every unit's last gate, and that gate is on transistors into the real ON wire and
-driver. d_cosim adds 200 ps to every output, which makes the loop slower than the SDF alone by that much;
-shorter delays lost output edges at the benches' 100 ps maximum step (design failures, lost edges in the
-co-simulation view).
+The select path is met. The single select buffer left it at -0.108 ns, and the second buf_1 in the state
+clock adds 0.081 ns of lag at slow for the flow's wires (design failures, controller paths with the 5%
+derate). The dither pair and the full flag's path stay over their budgets and on the pending list. The
+full flag only holds the clear pair on when n reaches 16, so the units that turn on as n steps come through
+the kept registers.
+
+The binding figure is the CLK rise to the main code's unit gates on transistors, at most 4 ns. The startup
+bench prints it as clk_to_main_ns, the latest CLK rise to unit gate time over the steps of the first climb
+after EN, leaving out the dither pair (row main_code_gate). `signoff sim signoff/dldo.toml startup` with
+this netlist gave:
+
+| Corner | clk_to_main_ns | clk_to_gate_ns (dither pair) |
+|---|---|---|
+| ss_hot | 3.709 | 2.907 |
+| ss_cold | 3.601 | 2.779 |
+| ff_cold | 1.697 | 1.396 |
+
+At ss_hot with 6 mA, where the climb reaches n = 16, the same bench gave 3.633 ns before the second buf_1
+was added. The loop benches run this netlist in Icarus through d_cosim with the SDF delays of the Liberty
+corner nearest the supply (slow at 1.10 V, fast at 1.32 V, typical at 1.20 V). The view gives the inputs of
+every unit's last gate, and that gate is on transistors into the real ON wire and driver. d_cosim adds 200
+ps to every output, because shorter delays lost output edges at the benches' 100 ps maximum step (design
+failures, lost edges in the co-simulation view). The view's SDF therefore takes up to 200 ps off the last
+stage into its outputs (flow/cosim_sdf.py). Each last-stage cell loses one amount on all its arcs, at most
+its fastest arc, so it keeps the order and the filtering of its inputs:
+
+| View SDF | kept path | dither gate |
+|---|---|---|
+| slow | 200.0 ps | 69.8 ps |
+| typical | 183.8 ps | 46.4 ps |
+| fast | 120.3 ps | 32.0 ps |
+
+Note that Icarus drops the ifnone branches of the kit's Verilog models, so the o21ai_1 has no B1 delay
+for the dither pair in either SDF. Shortening that arc changes nothing there, and the view's dither pair
+stays 200 ps behind the same netlist in Icarus without d_cosim.
+
 EN low clears the ring asynchronously, and its release is synchronised by two flip-flops; TEST keeps
 sampling DEC with EN low.
 
@@ -344,44 +376,44 @@ OpenSTA, once with slow_1p08V_125C and once with fast_1p32V_m40C, each time with
 detailed router's DRC check on the final layout. A second corner in the same session timed the cells with
 the first corner's pin capacitances, which is why each corner has a session of its own. The script exits
 non-zero when a step fails, a figure is missing, the delay cell is not between CKD and every gate cell in
-the routed netlist, or a cell has an open supply pin.
+the routed netlist, a cell has an open supply pin or input, or a loaded net has no routed parasitics.
 
 The flow's own levers are set as follows:
 
-- The delay cell (state_delay), the state buffer, the arc buffers, the state select buffer and the last
-  gates are dont_touch from the floorplan on, so that remove_buffers and the repair keep them. Their supply
-  pins are joined first, because global_connect skips a dont_touch instance.
+- The delay cell (state_delay), the two state clock buffers, the arc buffers, the state select buffers
+  and the last gates are dont_touch from the floorplan on, so that remove_buffers and the repair keep them.
+  Their supply pins are joined first, because global_connect skips a dont_touch instance.
 - At the floorplan the RTL's dither buffer is replaced by one level of buf_8 leaves driven by the decision
-  register, the state select buffer drives one level of buf_8 leaves, and the state buffer is a buf_8. The
-  repair alone chained two or three buffers on these nets to meet the kit's fanout limit of 8. The loop
-  benches and the gate-level runs keep the project's own netlist, which has none of these changes.
+  register, and the gate enables come from Q_N through one inv_2. The repair alone chained two or three
+  buffers on the dither net to meet the kit's fanout limit of 8. The loop benches and the gate-level runs
+  keep the project's own netlist, which has none of these changes.
 - The clock tree builder skips CKD, so that the dither pair's budget still counts from the port. It then
-  finds no other clock net, and the clock network stays as the RTL builds it: the delay cell, the state
-  buffer and seven gate cells of at most eight flip-flops each.
+  finds no other clock net, and the clock network stays as the RTL builds it: the delay cell, two buf_1 and
+  seven gate cells of at most eight flip-flops each.
 - The ports are not buffered. The routing tracks follow the cell grid (0.48 um by 0.42 um on Metal1 to
   Metal5) with a global-route layer adjustment of 0.3, and the fill has no decap cells. Timing is repaired
   again after the tree stage with the SDC read anew, and hold to a 0.05 ns margin.
 
 | Routed controller, `make flow` | slow_1p08V_125C | fast_1p32V_m40C | Limit |
 |---|---|---|---|
-| setup slack, worst path | -0.185 ns | -0.061 ns | not negative |
-| hold slack | 0.265 ns | 0.099 ns | not negative |
-| select path into the state registers and gate enables, slack | -0.150 ns | | not negative |
-| CKD to ON, dither pair | 0.985 ns | | 0.8 ns at slow |
-| CKD to ON, main code | 2.171 ns | | 2.0 ns at slow |
+| setup slack, worst path | -0.571 ns | 0.030 ns | not negative |
+| hold slack | 0.288 ns | 0.104 ns | not negative |
+| select path into the state registers and gate enables, slack | 0.055 ns | 0.030 ns | not negative |
+| CKD to ON, dither pair | 0.937 ns | | 0.8 ns at slow |
+| CKD to ON, kept registers | 2.112 ns | | |
+| CKD to ON, worst main-code path (full flag into the dither gates) | 2.571 ns | | 2.0 ns at slow |
 | detailed-route DRC violations | 0 | | 0 |
 
-These figures come from `make flow` on the RTL with the moving turn mark (229.7 s user and 14.1 s system).
-The routed controller has 946 cells and 11,935 um2 of them without the fill, and no slew or capacitance
-violation at either corner; one net has 9 loads. Before the turn mark was added the same flow gave -0.158
-ns of setup slack with 652 cells, the best figure of its ten attempts. Hold and routing meet their rows. Setup does not,
-and the row stands on the pending list. The dither pair is limited by the RTL's own stages (the decision
-register, one leaf buffer, the o21ai_1 and the nand2_2 into 32 fF), and the main code and the select path
-share the state clock lag, so the flow balances them but cannot close both. The ten attempts are recorded
-with the design failures (setup slack of the controller after the stock flow).
-
-Before the turn mark, the flow took 215 CPU seconds (`/usr/bin/time` of `make -s flow`), of which detailed
-routing took 130 s and global routing with its repair 29 s; with the mark it took 244 CPU seconds.
+These figures come from `make flow` on this RTL (329.7 s user and 13.4 s system), and the worst setup
+slack at fast is the select path. The routed controller has 1,046 cells and 12,655 um2 of them without the
+fill, and no slew or capacitance violation at either corner; one net has 9 loads. Hold and routing meet
+their rows. Setup does not, and the row stands on the pending list. The select path is met at both
+corners. The two paths that miss are the dither pair, which is limited by the RTL's own stages (the
+decision register, one leaf buffer, the o21ai_1 and the nand2_2 into 32 fF), and the full flag into the
+dither gates, which follows the state clock that the select path needs. The flow's figures before these
+changes (-0.185 ns of setup slack) timed the leaf nets without their wires, because each shared its name
+with its buffer and the SPEF reader dropped it. The seventeen attempts are recorded with the design
+failures (setup slack of the controller after the stock flow).
 
 ## Use
 
@@ -400,7 +432,7 @@ merge and the flow's figures, and the controller's self-checking Icarus bench):
 
     make test
 
-The controller through the stock OpenROAD flow, with its figures (about 4 CPU minutes):
+The controller through the stock OpenROAD flow, with its figures (about 6 CPU minutes):
 
     make flow
 
