@@ -56,7 +56,7 @@ STDCELL_TYP := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 LOGIC_BENCH := tb/ring_controller_tb.sv tb/ring_reference.sv
 CELL_MODELS := $(addprefix tb/,sg13g2_slgcp_1.v sg13g2_dlygate4sd3_1.v sg13g2_buf_1.v \
-  sg13g2_buf_8.v sg13g2_buf_16.v sg13g2_dfrbp_1.v sg13g2_dfrbp_2.v sg13g2_dfrbpq_2.v sg13g2_mux2_1.v sg13g2_o21ai_1.v sg13g2_nand2_2.v)
+  sg13g2_buf_4.v sg13g2_buf_8.v sg13g2_buf_16.v sg13g2_dfrbp_1.v sg13g2_dfrbp_2.v sg13g2_dfrbpq_2.v sg13g2_mux2_1.v sg13g2_o21ai_1.v sg13g2_nand2_2.v)
 
 .PHONY: logic_gates
 .SECONDARY:
@@ -67,7 +67,7 @@ LIBERTY_fast := fast_1p32V_m40C
 COSIM_CORNERS := typ slow fast
 
 controller: $(CTRL)/ring_controller.v $(CTRL)/ctrl_gates.spice \
-  $(COSIM_CORNERS:%=$(CTRL)/dldo_ctrl_cosim_%.vvp) $(COSIM_CORNERS:%=$(CTRL)/ring_controller_%.sdf) \
+  $(COSIM_CORNERS:%=$(CTRL)/dldo_ctrl_cosim_%.vvp) $(COSIM_CORNERS:%=$(CTRL)/cosim_%.sdf) \
   $(CTRL)/logic_rtl.vvp $(CTRL)/logic_gates.vvp $(CTRL)/ring_controller.sdf \
   $(CTRL)/sta_slow.txt $(CTRL)/sta_fast.txt
 
@@ -95,8 +95,8 @@ $(CTRL)/logic_gates.vvp: $(LOGIC_BENCH) tb/gate_timing.sv $(CTRL)/ring_controlle
 
 # The co-simulation view is the gate-level netlist with the delays of one
 # Liberty corner; the loop benches pick the corner by their supply.
-$(CTRL)/dldo_ctrl_cosim_%.vvp: tb/dldo_ctrl_cosim.sv $(CTRL)/ring_controller.v $(CTRL)/ring_controller_%.sdf
-	iverilog -g2012 -gspecify -ginterconnect -DCTRL_SDF='"$(CURDIR)/$(CTRL)/ring_controller_$*.sdf"' -o $@ \
+$(CTRL)/dldo_ctrl_cosim_%.vvp: tb/dldo_ctrl_cosim.sv $(CTRL)/ring_controller.v $(CTRL)/cosim_%.sdf
+	iverilog -g2012 -gspecify -ginterconnect -DCTRL_SDF='"$(CURDIR)/$(CTRL)/cosim_$*.sdf"' -o $@ \
 	  tb/dldo_ctrl_cosim.sv $(CTRL)/ring_controller.v $(STDCELL_VERILOG) 2> $(CTRL)/cosim_$*_compile.log \
 	  || { cat $(CTRL)/cosim_$*_compile.log; exit 1; }
 
@@ -112,6 +112,13 @@ $(CTRL)/ring_controller_%.sdf: $(CTRL)/ring_controller.v flow/ctrl_sdf.tcl flow/
 	CTRL_CORNER=$(LIBERTY_$*) CTRL_SDF=$(CTRL)/sdf_$*_raw.sdf sta -no_init -exit flow/ctrl_sdf.tcl \
 	  > $(CTRL)/sdf_$*.log 2>&1 || { cat $(CTRL)/sdf_$*.log; exit 1; }
 	grep -v -E '^ \((VOLTAGE|TEMPERATURE) ' $(CTRL)/sdf_$*_raw.sdf > $@
+
+# d_cosim delays every output of the view by its own delay, so the view's SDF
+# takes that much off the paths into those outputs, down to zero at most, and
+# the view reaches the last gates when the netlist would.
+$(CTRL)/cosim_%.sdf: $(CTRL)/ring_controller_%.sdf flow/cosim_sdf.py spice/ctrl_cosim.spice
+	python3 flow/cosim_sdf.py spice/ctrl_cosim.spice $< $@ > $(CTRL)/cosim_$*_sdf.log \
+	  || { cat $(CTRL)/cosim_$*_sdf.log; exit 1; }
 
 $(CTRL)/ring_controller.sdf: $(CTRL)/ring_controller_typ.sdf
 	cp $< $@
