@@ -225,18 +225,22 @@ comparator, trim array and power array). Drawn by `make plots`.*
 
 ## Controller
 
-The controller is the synthesised SystemVerilog ring on sg13g2_stdcell, 55 flip-flops and 763 cells (9,807
-um2 of cell area after synthesis). Through the kit's stock OpenROAD flow (`make flow`) it routes with no
-DRC violation and holds hold slack at both Liberty corners, but misses setup.
+The controller is the synthesised SystemVerilog ring on sg13g2_stdcell, 55 flip-flops and 776 cells (about
+9,950 um2 of cell area after synthesis). Through the kit's stock OpenROAD flow (`make flow`) it routes with
+no DRC violation and holds hold slack at both Liberty corners, but misses setup at slow. The flow's leaf nets
+now carry their routed wires, which an earlier flow left out, so the figures below are not comparable with
+that flow's -0.185 ns.
 
 | Parameter | Conditions | slow_1p08V_125C | fast_1p32V_m40C | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Setup slack, worst path | 5% derate, routed parasitics | **-0.185** | -0.061 | at least 0 ns, **missed** | flow | flow |
-| Hold slack | 5% derate, routed parasitics | 0.265 | 0.099 | at least 0 ns | flow | flow |
+| Setup slack, worst path | 5% derate, routed parasitics | **-0.571** | 0.030 | at least 0 ns, **missed** | flow | flow |
+| Select path slack | 5% derate, routed parasitics | 0.055 | 0.030 | at least 0 ns | flow | flow |
+| Hold slack | 5% derate, routed parasitics | 0.288 | 0.104 | at least 0 ns | flow | flow |
 | Detailed-route DRC violations | | 0 | | 0 | flow | flow |
-| CKD to ON, dither pair | 32 fF on each ON | 0.985 | | 0.8 ns budget | flow | flow |
-| CKD to ON, main code | 32 fF on each ON | 2.171 | | 2.0 ns budget | flow | flow |
-| Routed cells, area without fill | | 946, 11,935 um2 | | | flow | flow |
+| CKD to ON, dither pair | 32 fF on each ON | 0.937 | | 0.8 ns budget | flow | flow |
+| CKD to ON, kept registers | 32 fF on each ON | 2.112 | | | flow | flow |
+| CKD to ON, full flag into the dither gates | 32 fF on each ON | 2.571 | | 2.0 ns budget | flow | flow |
+| Routed cells, area without fill | | 1,046, 12,655 um2 | | | flow | flow |
 
 ## Drawn blocks
 
