@@ -157,21 +157,26 @@ def figures(bench, folder):
     return BENCHES[bench](trace, marks, *extra)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m suturerail.loop")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def post(prog, names, figures_of, argv=None):
+    """Figures of one run folder printed as name = value, for a bench's post command."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("bench", choices=sorted(names))
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     if not args.folder:
         parser.error("no run folder: give one or set SIGNOFF_DIR")
     try:
-        values = figures(args.bench, args.folder)
+        values = figures_of(args.bench, args.folder)
     except (OSError, KeyError, measure.MeasureError) as error:
         print(f"error: {error!r}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return post("python3 -m suturerail.loop", BENCHES, figures, argv)
 
 
 if __name__ == "__main__":

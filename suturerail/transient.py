@@ -1,10 +1,8 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
 from . import measure
-from .loop import codes, read_marks, read_trace
+from .loop import codes, post, read_marks, read_trace
 
 
 def release_time(time, vout, vref, release):
@@ -63,20 +61,7 @@ def figures(bench, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m suturerail.transient")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-    if not args.folder:
-        parser.error("no run folder: give one or set SIGNOFF_DIR")
-    try:
-        values = figures(args.bench, args.folder)
-    except (OSError, KeyError, measure.MeasureError) as error:
-        print(f"error: {error!r}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post("python3 -m suturerail.transient", BENCHES, figures, argv)
 
 
 if __name__ == "__main__":
