@@ -29,7 +29,7 @@ through d_cosim or as a synthesised netlist of sg13g2_stdcell cells on transisto
 ## Results
 
 All figures below come from one clean-clone run of `.ci/run` (`signoff run` whole on each configuration)
-of this design at commit 1b6984c. The comparator, the trim array and the power array are extracted from their
+of this design at commit 1ed4146. The comparator, the trim array and the power array are extracted from their
 Magic layouts (capacitance only, parallel fingers merged, strap resistances estimated in
 `spice/dldo_core.spice`); the clock buffer and the kit cells are schematics, the clock buffer with estimated
 wire loads, as the architecture keeps it undrawn. The loop benches run the synthesised controller through
@@ -39,38 +39,40 @@ controller.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| function, function_typical: mean VOUT error at 3 mA | at most 25 mV | 0.16 | 1.30 | 1.51 | 4.54 | startup |
+| function, function_typical: mean VOUT error at 3 mA | at most 25 mV | 0.16 | 0.35 | 1.46 | 4.52 | startup |
 | startup: settled within 25 mV | at most 1000 ns | 445 | 388 | 385 | 326 | startup |
-| ripple at 3 mA | at most 45 mV | 12.8 | 6.0 | 9.1 | 16.6 | startup |
+| ripple at 3 mA | at most 45 mV | 12.7 | 8.5 | 9.1 | 16.6 | startup |
 | lco_mode: main-code span over 200 cycles | at most 1 | 0 | 0 | 1 | 0 | startup |
-| vout_1ma: mean error | at most 25 mV | 1.12 | 0.81 | 2.73 | 1.71 | load |
-| vout_6ma: mean error | at most 25 mV | 2.06 | 1.52 | 1.70 | 1.50 | load |
-| droop, 2 to 4 mA in 1 ns | at most 110 mV | 25.5 | 46.8 | 44.2 | 22.6 | droop |
-| recovery into the ripple band | at most 200 ns | 66.6 | **240.8** | 165.9 | 0 | droop |
-| supply_noise: ripple rise, 30 mV at 5 MHz | at most 30 mV | 6.0 | 5.3 | 1.0 | 1.4 | vin_noise |
+| vout_1ma: mean error | at most 25 mV | 1.69 | 0.03 | 1.09 | 1.78 | load |
+| vout_6ma: mean error | at most 25 mV | 2.03 | 0.78 | 0.71 | 0.88 | load |
+| droop, 2 to 4 mA in 1 ns | at most 110 mV | 25.4 | 38.0 | 43.8 | 20.3 | droop |
+| recovery into the ripple band | at most 200 ns | 66.4 | 139.4 | **220.8** | 0 | droop |
+| supply_noise: ripple rise, 30 mV at 5 MHz | at most 30 mV | 6.1 | 4.5 | 5.9 | 5.3 | vin_noise |
 | array_current: 16 units, 1.1 V, -40 C and 125 C | at least 6.0 mA | 7.45, 7.20 | 6.76, 6.50 | 6.76, 6.50 | 8.33, 8.11 | array |
 | bleeder: bleed current less off leakage, -40 C and 125 C | at least 0 uA | 7.9, 11.1 | 6.4, 9.2 | 6.4, 9.2 | 10.6, 12.3 | array |
-| quiescent, no load | at most 200 uA | 68.9 | | | | iq |
+| quiescent, no load | at most 200 uA | 70.4 | | | | iq |
 | offset_trimmed, worst of 20 samples | at most 2 mV | 0.63 | 0.38 | 0.63 | 0.63 | offset |
 | trim_range: least margin, 20 samples | at least 0 mV | 7.5 | 2.5 | 4.5 | 10.5 | offset |
 | offset_untrimmed (stretch, no limit): sigma of 20 samples | | 3.61 | 4.29 | 4.36 | 3.22 | offset |
 | ckd_late: CLK to CKD | at most 1.9 ns | 1.06 | 1.59 | 1.72 | 0.68 | clock_buffer |
 | dec_margin: DEC settled before CKD, 1 mV, codes 0 and +-15 | at least 0.2 ns | 0.46 | 0.64 | 0.78 | 0.28 | comparator |
 | vref_kick | at most 1 mV | **1.77** | **1.42** | **1.52** | **2.15** | comparator |
-| stress_balance: worst unit on-time from the mean, model | at most 10 % | 2.6 | 8.6 | 5.0 | 3.2 | model |
-| model_agreement: model ripple against the transistors at 3 mA | at most 20 % | 6.3 | 8.9 | 9.3 | 9.0 | model |
-| nbti_stretch (stretch): ripple growth under NBTI, model | at most 20 % | -1.59 | -0.27 | -0.50 | 1.38 | model |
+| stress_balance: worst unit on-time from the mean, model | at most 10 % | 2.3 | 2.6 | 8.0 | 2.5 | model |
+| model_agreement: model ripple against the transistors at 3 mA | at most 20 % | 4.4 | 3.7 | 8.6 | 7.3 | model |
+| nbti_stretch (stretch): ripple growth under NBTI, model | at most 20 % | -2.12 | 0.45 | -0.81 | -1.13 | model |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | logic |
-| flow_setup: worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | **-0.185** | | | | flow |
-| flow_hold, flow_routed | at least 0 ns, 0 | 0.099, 0 | | | | flow |
+| flow_setup: worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | **-0.571** | | | | flow |
+| flow_hold, flow_routed | at least 0 ns, 0 | 0.104, 0 | | | | flow |
 | enable_clear: units on after EN falls, CLK held | at most 0.5 | 0.0000045 | | | | enable |
-| ripple_stretch | at most 20 mV | 12.8 | 6.0 | 9.1 | 16.6 | startup |
+| ripple_stretch | at most 20 mV | 12.7 | 8.5 | 9.1 | 16.6 | startup |
+| main_code_gate: CLK to the main-code unit gates, first climb | at most 4 ns | 2.40 | 3.60 | 3.71 | 1.70 | startup |
 
 The startup overshoot is 120, 74, 67 and 174 mV at tt, ss_cold, ss_hot and ff_cold, and the droop bench's
-overshoot after the load step 6.9, 19.2, 12.1 and 14.4 mV (same run). The supply-noise bench now
-starts from a load ramped up over 30 periods and takes its quiet ripple over periods 50 to 100, 30 periods
-earlier than before; its rises (6.0, 5.3, 1.0 and 1.4 mV) differ from the earlier run's (7.8, 5.1, 1.2 and
-3.0 mV) by at most 1.8 mV.
+overshoot after the load step 7.0, 6.3, 13.3 and 14.4 mV (same run). Against the run at 1b6984c this run has
+the faster select tree, the shortened co-simulation SDF and the trim codes of the drawn nominal blocks.
+Recovery moved from 240.8 to 139.4 ns at ss_cold and from 165.9 to 220.8 ns at ss_hot, so the row still
+misses at one corner, and the supply-noise rise grew at ss_hot and ff_cold (1.0 to 5.9 mV, 1.4 to 5.3 mV),
+inside its 30 mV.
 
 Every planted fault was caught in the same run: the power-array fault (half the switch fingers in every
 slice) by array_current, the trim-array layout fault (a finger without its gate via) by its block's row,
@@ -401,6 +403,13 @@ model bench's unit rise reads 2.8 ns, because its 10 to 90 % window reaches the 
 trace rises in under 0.1 ns, so the search takes the unit rise of the CI corner at the other supply.
 
 ### CPU time
+
+The latest clean-clone run of `.ci/run`, at commit 1ed4146, passed and took 192.2 CPU minutes (11,444 s user
+and 89 s system) and 31.5 minutes on 8 cores, but another job ran two ngspice and Icarus processes on the
+same machine throughout, so ten processes shared eight cores. Every run folder took 1.3 to 1.5 times as long
+as in the run below (startup 33.6, droop 32.7, offset 48.1 CPU minutes), and the model bench's own CPU time
+rose by 10 to 15 %, so that figure is not a clean measure; the run has not been repeated alone. It stands on
+the pending list. Against the run below the flow takes about 6.8 minutes in place of 4.0.
 
 The clean-clone run of `.ci/run` at commit 1b6984c took 159.4 CPU minutes (9,487 s user and 75 s system,
 `/usr/bin/time` of the whole script) and 22.6 minutes on 8 cores, with nothing else on the machine, inside
