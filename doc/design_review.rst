@@ -284,8 +284,10 @@ on the pending list.
    * - B4
      - The select path has negative setup slack in the stock flow.
      - high
-     - A faster select tree before a longer state clock; in work.
-     - flow_setup; the pending list.
+     - Seven buf_4 select buffers on p's Q_N and a second buffer in the state clock: the select path has
+       0.055 ns of slack at slow in the flow. Setup still misses (-0.571 ns) on the dither pair and the full
+       flag into the dither gates, now timed with their routed wires.
+     - flow_setup and flow_hold in the clean-clone CI run at 1ed4146; the pending list.
    * - B5, B6, B9
      - The VREF kick, the drawn comparator's systematic offset and the undrawn clock buffer.
      - medium
@@ -302,7 +304,8 @@ on the pending list.
      - high
      - The XSPICE step control at 3 on the startup, load and supply-noise decks, each checked at the four
        corners.
-     - The CPU table in the README (159.4 CPU minutes at 1b6984c).
+     - The CPU table in the README (159.4 CPU minutes at 1b6984c alone on the machine; 192.2 at 1ed4146
+       with another job sharing it, on the pending list).
    * - B10
      - The controller has more flip-flops than its first budget.
      - low
@@ -330,8 +333,10 @@ on the pending list.
    * - C4
      - No bench measured CLK to the main-code gates, and the co-simulation view adds 200 ps.
      - medium
-     - In work with the select tree.
-     - The pending list.
+     - The co-simulation view's SDF is shortened on the cell driving each output by the d_cosim delay
+       (``flow/cosim_sdf.py``, tested), and the startup bench prints CLK to the main-code unit gates.
+     - The own row main_code_gate: 2.40, 3.60, 3.71 and 1.70 ns at tt, ss_cold, ss_hot and ff_cold (CI run
+       at 1ed4146).
    * - C5
      - A clock stop with the sink on would drain VOUT.
      - medium
