@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, model_bench
+from . import measure, model, model_bench, transient
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 VIN_LOW, VIN_HIGH = 1.10, 1.32
@@ -186,9 +186,6 @@ def steady_figures(corner, options):
             "ripple_3ma": at_3ma[0]}
 
 
-def release_time(result, step):
-    """From the step to the last time the 100 ns running mean of VOUT lies more than 25 mV from VREF."""
-    return measure.settle_time(result.time, result.vout, result.corner.vref, step, band=BAND)
 
 
 def step_figures(corner, options):
@@ -203,7 +200,7 @@ def step_figures(corner, options):
                                enable=False)
             response = model.step_response(result, step)
             response["recovery"] = measure.recovery_time(result.time, result.vout, step, PERIOD, tail=BAND_PERIODS)
-            response["release"] = release_time(result, step)
+            response["release"] = transient.release_time(result.time, result.vout, result.corner.vref, step)
             for name in worst:
                 worst[name] = max(worst[name], response[name])
         figures.update({f"{name}_{key}": value for name, value in worst.items()})

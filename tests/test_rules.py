@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from suturerail import measure, model, model_bench, rules
+from suturerail import measure, model, model_bench, rules, transient
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -114,9 +114,9 @@ def test_release_time_is_the_running_mean_back_in_the_band():
     step = 1000e-9
     vout = 0.9 + np.where(time < step, 0.0, np.clip(0.1 - 0.2e6 * (time - step), 0.0, None))
     result = trace(vout, substeps=10)
-    assert rules.release_time(result, step) == pytest.approx(425e-9, abs=2e-9)
+    assert transient.release_time(result.time, result.vout, result.corner.vref, step) == pytest.approx(425e-9, abs=2e-9)
     below = trace(0.9 - (vout - 0.9), substeps=10)
-    assert rules.release_time(below, step) == pytest.approx(425e-9, abs=2e-9)
+    assert transient.release_time(below.time, below.vout, below.corner.vref, step) == pytest.approx(425e-9, abs=2e-9)
 
 
 def row(**changes):
