@@ -15,13 +15,13 @@ vload load_set 0 {iload}
 .ic v(vout)=0
 
 * FIRST UNIT GATE
-bgate first_gate 0 v = min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(v(xdut.xarray.gate[0]), v(xdut.xarray.gate[1])), v(xdut.xarray.gate[2])), v(xdut.xarray.gate[3])), v(xdut.xarray.gate[4])), v(xdut.xarray.gate[5])), v(xdut.xarray.gate[6])), v(xdut.xarray.gate[7])), v(xdut.xarray.gate[8])), v(xdut.xarray.gate[9])), v(xdut.xarray.gate[10])), v(xdut.xarray.gate[11])), v(xdut.xarray.gate[12])), v(xdut.xarray.gate[13])), v(xdut.xarray.gate[14])), v(xdut.xarray.gate[15])), v(xdut.xarray.gate[16])), v(xdut.xarray.gate[17]))
+bgate first_gate 0 v = min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(v(xdut.xstage.xarray.gate[0]), v(xdut.xstage.xarray.gate[1])), v(xdut.xstage.xarray.gate[2])), v(xdut.xstage.xarray.gate[3])), v(xdut.xstage.xarray.gate[4])), v(xdut.xstage.xarray.gate[5])), v(xdut.xstage.xarray.gate[6])), v(xdut.xstage.xarray.gate[7])), v(xdut.xstage.xarray.gate[8])), v(xdut.xstage.xarray.gate[9])), v(xdut.xstage.xarray.gate[10])), v(xdut.xstage.xarray.gate[11])), v(xdut.xstage.xarray.gate[12])), v(xdut.xstage.xarray.gate[13])), v(xdut.xstage.xarray.gate[14])), v(xdut.xstage.xarray.gate[15])), v(xdut.xstage.xarray.gate[16])), v(xdut.xstage.xarray.gate[17]))
 
 .control
 set num_threads=1
 save v(vout) v(units) v(decision) v(clk) v(first_gate)
 * UNIT GATES
-save v(xdut.xarray.gate[0]) v(xdut.xarray.gate[1]) v(xdut.xarray.gate[2]) v(xdut.xarray.gate[3]) v(xdut.xarray.gate[4]) v(xdut.xarray.gate[5]) v(xdut.xarray.gate[6]) v(xdut.xarray.gate[7]) v(xdut.xarray.gate[8]) v(xdut.xarray.gate[9]) v(xdut.xarray.gate[10]) v(xdut.xarray.gate[11]) v(xdut.xarray.gate[12]) v(xdut.xarray.gate[13]) v(xdut.xarray.gate[14]) v(xdut.xarray.gate[15]) v(xdut.xarray.gate[16]) v(xdut.xarray.gate[17])
+save v(xdut.xstage.xarray.gate[0]) v(xdut.xstage.xarray.gate[1]) v(xdut.xstage.xarray.gate[2]) v(xdut.xstage.xarray.gate[3]) v(xdut.xstage.xarray.gate[4]) v(xdut.xstage.xarray.gate[5]) v(xdut.xstage.xarray.gate[6]) v(xdut.xstage.xarray.gate[7]) v(xdut.xstage.xarray.gate[8]) v(xdut.xstage.xarray.gate[9]) v(xdut.xstage.xarray.gate[10]) v(xdut.xstage.xarray.gate[11]) v(xdut.xstage.xarray.gate[12]) v(xdut.xstage.xarray.gate[13]) v(xdut.xstage.xarray.gate[14]) v(xdut.xstage.xarray.gate[15]) v(xdut.xstage.xarray.gate[16]) v(xdut.xstage.xarray.gate[17])
 tran 100p $&t_end
 let half_level = vdd / 2
 set half = $&half_level
@@ -50,24 +50,24 @@ let climb_rows = 5000
 let climb_time = time[0,$&climb_rows]
 let clk = v(clk)[0,$&climb_rows]
 let decision = v(decision)[0,$&climb_rows]
-let gate0 = v("xdut.xarray.gate[0]")[0,$&climb_rows]
-let gate1 = v("xdut.xarray.gate[1]")[0,$&climb_rows]
-let gate2 = v("xdut.xarray.gate[2]")[0,$&climb_rows]
-let gate3 = v("xdut.xarray.gate[3]")[0,$&climb_rows]
-let gate4 = v("xdut.xarray.gate[4]")[0,$&climb_rows]
-let gate5 = v("xdut.xarray.gate[5]")[0,$&climb_rows]
-let gate6 = v("xdut.xarray.gate[6]")[0,$&climb_rows]
-let gate7 = v("xdut.xarray.gate[7]")[0,$&climb_rows]
-let gate8 = v("xdut.xarray.gate[8]")[0,$&climb_rows]
-let gate9 = v("xdut.xarray.gate[9]")[0,$&climb_rows]
-let gate10 = v("xdut.xarray.gate[10]")[0,$&climb_rows]
-let gate11 = v("xdut.xarray.gate[11]")[0,$&climb_rows]
-let gate12 = v("xdut.xarray.gate[12]")[0,$&climb_rows]
-let gate13 = v("xdut.xarray.gate[13]")[0,$&climb_rows]
-let gate14 = v("xdut.xarray.gate[14]")[0,$&climb_rows]
-let gate15 = v("xdut.xarray.gate[15]")[0,$&climb_rows]
-let gate16 = v("xdut.xarray.gate[16]")[0,$&climb_rows]
-let gate17 = v("xdut.xarray.gate[17]")[0,$&climb_rows]
+let gate0 = v("xdut.xstage.xarray.gate[0]")[0,$&climb_rows]
+let gate1 = v("xdut.xstage.xarray.gate[1]")[0,$&climb_rows]
+let gate2 = v("xdut.xstage.xarray.gate[2]")[0,$&climb_rows]
+let gate3 = v("xdut.xstage.xarray.gate[3]")[0,$&climb_rows]
+let gate4 = v("xdut.xstage.xarray.gate[4]")[0,$&climb_rows]
+let gate5 = v("xdut.xstage.xarray.gate[5]")[0,$&climb_rows]
+let gate6 = v("xdut.xstage.xarray.gate[6]")[0,$&climb_rows]
+let gate7 = v("xdut.xstage.xarray.gate[7]")[0,$&climb_rows]
+let gate8 = v("xdut.xstage.xarray.gate[8]")[0,$&climb_rows]
+let gate9 = v("xdut.xstage.xarray.gate[9]")[0,$&climb_rows]
+let gate10 = v("xdut.xstage.xarray.gate[10]")[0,$&climb_rows]
+let gate11 = v("xdut.xstage.xarray.gate[11]")[0,$&climb_rows]
+let gate12 = v("xdut.xstage.xarray.gate[12]")[0,$&climb_rows]
+let gate13 = v("xdut.xstage.xarray.gate[13]")[0,$&climb_rows]
+let gate14 = v("xdut.xstage.xarray.gate[14]")[0,$&climb_rows]
+let gate15 = v("xdut.xstage.xarray.gate[15]")[0,$&climb_rows]
+let gate16 = v("xdut.xstage.xarray.gate[16]")[0,$&climb_rows]
+let gate17 = v("xdut.xstage.xarray.gate[17]")[0,$&climb_rows]
 setscale climb_time
 wrdata gates.txt clk decision gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate7 gate8 gate9 gate10 gate11 gate12 gate13 gate14 gate15 gate16 gate17
 .endc

@@ -1,15 +1,9 @@
 .subckt dldo_core VIN VSS VREF VOUT CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST
 
 * STRAPS
-* The array's VIN and VOUT straps are Metal3 and Metal4 in parallel, 5.05 um and
-* 4.5 um wide, 97.5 um from the pins to the farthest slice (0.85 and 0.95 ohm);
-* its VSS strap is 0.8 um of Metal1 (17 ohm). The load is spread along the row,
-* so each is taken at half. The comparator and trim, and the clock buffer and
-* controller, each get their own VIN and VSS branch, estimated at 50 um of 2 um
-* Metal3 (2.6 ohm). VOUT is sensed at the pin.
-rvin_array VIN vin_array 0.43
-rvout_array vout_array VOUT 0.48
-rvss_array VSS vss_array 8.4
+* The comparator and trim, and the clock buffer and controller, each get their
+* own VIN and VSS branch, estimated at 50 um of 2 um Metal3 (2.6 ohm). VOUT is
+* sensed at the pin.
 rvin_sense VIN vin_sense 2.6
 rvss_sense VSS vss_sense 2.6
 rvin_logic VIN vin_logic 2.6
@@ -28,9 +22,9 @@ xctrl vin_logic vss_logic CKD EN DEC
 + ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0 TEST dldo_ctrl
 
 * POWER ARRAY
-xarray vin_array vss_array vout_array
+xstage VIN VSS VOUT
 + ON17 ON16 ON15 ON14 ON13 ON12 ON11 ON10 ON9
-+ ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0 sink power_array
++ ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0 sink power_stage
 * Held low from the logic's VSS until the controller has a sink output
 rsink_off sink vss_logic 1
 
@@ -62,3 +56,24 @@ xw_on1 ON1 VSS cparasitic C=6f
 xw_on0 ON0 VSS cparasitic C=5f
 xw_sink sink VSS cparasitic C=5f
 .ends dldo_core
+
+* POWER ARRAY ON ITS STRAPS
+* Its own level, so that the model's unit-current run sees the drops that the
+* loop's units see.
+.subckt power_stage VIN VSS VOUT
++ ON17 ON16 ON15 ON14 ON13 ON12 ON11 ON10 ON9
++ ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0 SINK
+
+* STRAPS
+* VIN and VOUT are Metal3 and Metal4 in parallel, 5.05 um and 4.5 um wide,
+* 97.5 um from the pins to the farthest slice (0.85 and 0.95 ohm); VSS is
+* 0.8 um of Metal1 (17 ohm). The load is spread along the row, so each is
+* taken at half.
+rvin_array VIN vin_array 0.43
+rvout_array vout_array VOUT 0.48
+rvss_array VSS vss_array 8.4
+
+xarray vin_array vss_array vout_array
++ ON17 ON16 ON15 ON14 ON13 ON12 ON11 ON10 ON9
++ ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0 SINK power_array
+.ends power_stage

@@ -89,16 +89,9 @@ alter von0 dc = {vdd}
 dc vout 0.6 1.1 0.01
 wrdata vout_one.txt i(vout)
 
-* AGAINST VIN, VOUT AT VREF
-alter vout dc = 0.9
-dc vsupply {vin_low} {vin_high} 0.02
-wrdata vin_one.txt i(vout)
-alter von0 dc = 0
-dc vsupply {vin_low} {vin_high} 0.02
-wrdata vin_off.txt i(vout)
-
 * GATE 20 MV ABOVE GROUND, AS A THRESHOLD SHIFT
-alter vsupply dc = {vdd}
+alter vout dc = 0.9
+alter von0 dc = 0
 dc vground 0 0.02 0.02
 wrdata shift_off.txt i(vout)
 alter von0 dc = {vdd}
@@ -150,38 +143,29 @@ def sink_curve(on, off):
 
 
 def power_array(folder, header, netlist, vdd):
-    """Unit current against VOUT and VIN, bleeder, sink current against VOUT, threshold sensitivity and
+    """Unit current at the array's own pins, bleeder, sink current against VOUT, threshold sensitivity and
     capacitances."""
     log = ngspice.run(folder, "array", ARRAY.format(
         header=header, netlist=netlist, vdd=vdd, sources=units_sources(vdd), ports=array_ports(),
-        vin_low=f"{vdd - 0.02:.4f}", vin_high=f"{vdd + 0.02:.4f}",
         sink_low=SINK_SWEEP[0], sink_high=SINK_SWEEP[1]))
     folder = Path(folder)
-    off = read_table(folder / "vout_off.txt", 2)
-    one = read_table(folder / "vout_one.txt", 2)
-    if off.shape != one.shape or not np.allclose(off[:, 0], one[:, 0]):
-        raise measure.MeasureError("the VOUT sweeps differ")
-    vout, unit = one[:, 0], one[:, 1] - off[:, 1]
-    bleed = -off[:, 1]
+    vout, unit = unit_current(read_table(folder / "vout_one.txt", 2), read_table(folder / "vout_off.txt", 2),
+                              conducting_to=VREF)
+    bleed = -read_table(folder / "vout_off.txt", 2)[:, 1]
 
-    vin_one = read_table(folder / "vin_one.txt", 2)
-    vin_off = read_table(folder / "vin_off.txt", 2)
-    vin_unit = vin_one[:, 1] - vin_off[:, 1]
     shift_one = read_table(folder / "shift_one.txt", 2)
     shift_off = read_table(folder / "shift_off.txt", 2)
     shift_unit = shift_one[:, 1] - shift_off[:, 1]
-    for table, points in ((vin_one, 3), (vin_off, 3), (shift_one, 2), (shift_off, 2)):
-        if len(table) != points:
-            raise measure.MeasureError(f"a sweep of {points} points gave {len(table)}")
+    for table in (shift_one, shift_off):
+        if len(table) != 2:
+            raise measure.MeasureError(f"a sweep of 2 points gave {len(table)}")
 
     sink_vout, sink = sink_curve(read_table(folder / "sink_on.txt", 2), read_table(folder / "sink_off.txt", 2))
 
     at_vref = np.argmin(np.abs(vout - VREF))
     slope = np.polyfit(vout[at_vref - 1:at_vref + 2], bleed[at_vref - 1:at_vref + 2], 1)[0]
     return {
-        "unit_vout": vout,
-        "unit_current": unit,
-        "unit_vin_slope": (vin_unit[-1] - vin_unit[0]) / (vin_one[-1, 0] - vin_one[0, 0]),
+        "array_unit_ua": float(np.interp(VREF, vout, unit)) * 1e6,
         "unit_sensitivity": (shift_unit[0] - shift_unit[-1]) / (shift_one[-1, 0] - shift_one[0, 0]),
         "bleed_current": float(np.interp(VREF, vout, bleed)),
         "bleed_conductance": float(slope),
@@ -190,6 +174,93 @@ def power_array(folder, header, netlist, vdd):
         "sink_at_vref": float(np.interp(VREF, sink_vout, sink)),
         "load_capacitance": printed(log, "c_load"),
         "array_capacitance": printed(log, "c_array"),
+    }
+
+
+def unit_current(on, off, units=1, conducting_to=np.inf):
+    """Current (A, into VOUT) of each of the units on, against the swept voltage, from a sweep with them on
+    and one with every unit off. The units must carry current wherever the swept voltage is at most
+    conducting_to."""
+    if on.shape != off.shape or not np.allclose(on[:, 0], off[:, 0]):
+        raise measure.MeasureError("the sweeps with the units on and off differ")
+    current = (on[:, 1] - off[:, 1]) / units
+    if np.any(current[on[:, 0] <= conducting_to] <= 0):
+        raise measure.MeasureError("the units on carry no current into VOUT")
+    return on[:, 0], current
+
+
+# UNIT IN THE LOOP
+# The loop's units draw from VIN through the bench's 0.5 ohm and the core's
+# straps, which also carry the load, so each unit sees less than the array's
+# own VIN to VOUT. The units that carry the load run together on the straps,
+# and the model takes their mean current.
+
+LOOP_LOAD = 3e-3  # the load of the model's transistor run
+
+STAGE = """model block: the units that carry the load, on the core's straps
+.include {header}
+.include {netlist}
+.include {root}/spice/dldo_core.spice
+
+VSUPPLY vsupply 0 {vdd}
+RVIN vsupply vin 0.5
+VOUT vout 0 0.9
+{sources}
+XSTAGE vin 0 vout {ports} 0 power_stage
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* AGAINST VOUT
+dc vout 0.6 1.1 0.01
+wrdata stage_off.txt i(vout)
+{units_on}
+dc vout 0.6 1.1 0.01
+wrdata stage_on.txt i(vout)
+
+* AGAINST VIN, VOUT AT VREF
+alter vout dc = 0.9
+dc vsupply {vin_low} {vin_high} 0.02
+wrdata stage_vin_on.txt i(vout)
+{units_off}
+dc vsupply {vin_low} {vin_high} 0.02
+wrdata stage_vin_off.txt i(vout)
+.endc
+.end
+"""
+
+
+def loop_units(load, unit):
+    """The whole number of units nearest to carrying the load, at least one."""
+    if load < 0 or unit <= 0:
+        raise ValueError("the load must not be negative and the unit current must be positive")
+    return int(min(max(np.rint(load / unit), 1), UNITS - 2))
+
+
+def unit_in_loop(folder, header, netlist, vdd, array_unit_ua):
+    """u(VOUT) and du/dVIN, each the mean of the units that carry LOOP_LOAD, with the bench's VIN resistance and
+    the core's straps."""
+    count = loop_units(LOOP_LOAD, array_unit_ua * 1e-6)
+
+    def switch(level):
+        return "\n".join(f"alter von{unit} dc = {level}" for unit in range(count))
+    ngspice.run(folder, "stage", STAGE.format(
+        header=header, netlist=netlist, root=ROOT, vdd=vdd, sources=units_sources(vdd), ports=array_ports(),
+        units_on=switch(vdd), units_off=switch(0), vin_low=f"{vdd - 0.02:.4f}", vin_high=f"{vdd + 0.02:.4f}"))
+    folder = Path(folder)
+    vout, unit = unit_current(read_table(folder / "stage_on.txt", 2), read_table(folder / "stage_off.txt", 2),
+                              count, conducting_to=VREF)
+    supply, vin_unit = unit_current(read_table(folder / "stage_vin_on.txt", 2),
+                                    read_table(folder / "stage_vin_off.txt", 2), count)
+    if len(supply) != 3:
+        raise measure.MeasureError(f"a sweep of 3 points gave {len(supply)}")
+    return {
+        "unit_vout": vout,
+        "unit_current": unit,
+        "unit_vin_slope": (vin_unit[-1] - vin_unit[0]) / (supply[-1] - supply[0]),
+        "loop_units": count,
     }
 
 
@@ -386,7 +457,7 @@ wrdata delay.txt v(gates) v(clk) i(vout)
 
 def loop_delay(folder, header, netlist, vdd):
     """CLK pin to the unit gates of the dither pair and of the main code, both ways, and a unit's current rise."""
-    gates = " + ".join(f"({vdd} - v(xdut.xarray.gate[{unit}]))" for unit in range(UNITS))
+    gates = " + ".join(f"({vdd} - v(xdut.xstage.xarray.gate[{unit}]))" for unit in range(UNITS))
     ngspice.run(folder, "delay", DELAY.format(
         header=header, netlist=netlist, stdcells=ngspice.stdcells(), root=ROOT, view=cosim_view(folder),
         vdd=vdd, vref=VREF, low=VREF - 0.01, high=VREF + 0.01, hold=HOLD_HIGH_NS, hold_end=HOLD_HIGH_NS + 0.1,

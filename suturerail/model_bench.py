@@ -25,6 +25,7 @@ def block_runs(folder, header, netlist, vdd):
     """Every block figure that the model takes, from simulations at this corner."""
     figures = {}
     figures.update(blocks.power_array(folder, header, netlist, vdd))
+    figures.update(blocks.unit_in_loop(folder, header, netlist, vdd, figures["array_unit_ua"]))
     figures["unit_spread"] = blocks.unit_spread(folder, Path(header).read_text(), netlist, vdd)
     figures.update(blocks.comparator(folder, header, netlist, vdd))
     figures.update(blocks.loop_delay(folder, header, netlist, vdd))
@@ -71,25 +72,43 @@ def ramped(load):
 MATCHING_RUNS = 3
 
 
-def agreement(corner, transistors):
-    """Model steady ripple at the transistor run's operating point, noise off, against the transistors'.
+def quiet_steady(corner, load):
+    """Steady figures and mean VOUT of the model with the transistor run's load and length, noise off."""
+    result = model.run(replace(corner, noise=0.0), model.RingController(), ramped(load),
+                       periods=blocks.WHOLE_PERIODS)
+    window = result.time >= result.time[-1] - blocks.STEADY_PERIODS * corner.period
+    return model.steady(result, blocks.STEADY_PERIODS), result.vout[window].mean()
 
-    Steady ripple at K = 3 moves in steps with I/u, so the model runs with u scaled to the transistor
-    run's mean units on and with its mean VOUT moved onto the transistor run's, by the comparator's trip
-    point, since u falls with VOUT."""
-    matched = model.at_operating_point(corner, transistors["mean_units"], transistors["load"],
-                                       transistors["mean_vout"])
-    for _ in range(MATCHING_RUNS):
-        result = model.run(matched, model.RingController(), ramped(transistors["load"]),
-                           periods=blocks.WHOLE_PERIODS)
-        figures = model.steady(result, blocks.STEADY_PERIODS)
-        window = result.time >= result.time[-1] - blocks.STEADY_PERIODS * corner.period
-        shift = transistors["mean_vout"] - result.vout[window].mean()
-        matched = replace(matched, offset=matched.offset + shift)
-    error = abs(figures["ripple"] - transistors["ripple_mv"] * 1e-3) / (transistors["ripple_mv"] * 1e-3) * 100
-    return {"ripple_error_pct": error, "matched_ripple_mv": figures["ripple"] * 1e3,
-            "matched_span": figures["span"], "matched_unit_ua": matched.unit(transistors["mean_vout"]) * 1e6,
-            "matched_vout_error_mv": -shift * 1e3}
+
+def relative_error_pct(value, reference):
+    if not reference > 0:
+        raise measure.MeasureError("the transistor run gives no ripple")
+    return abs(value - reference) / reference * 100
+
+
+def agreement(corner, transistors):
+    """Model steady ripple at the transistor run's load against the transistors', with every parameter from
+    the block runs and the noise off, since the transistor run is noiseless."""
+    figures, mean_vout = quiet_steady(corner, transistors["load"])
+    return {"ripple_error_pct": relative_error_pct(figures["ripple"], transistors["ripple_mv"] * 1e-3),
+            "quiet_ripple_mv": figures["ripple"] * 1e3, "quiet_span": figures["span"],
+            "quiet_vout_error_mv": (mean_vout - transistors["mean_vout"]) * 1e3}
+
+
+def matched(corner, transistors):
+    """The same ripple with u scaled to the transistor run's mean units on and the trip point moved until the
+    model's mean VOUT is the transistor run's. Printed beside the agreement row, gating nothing."""
+    point = model.at_operating_point(corner, transistors["mean_units"], transistors["load"],
+                                     transistors["mean_vout"])
+    for attempt in range(MATCHING_RUNS):
+        if attempt:
+            point = replace(point, offset=point.offset + shift)
+        figures, mean_vout = quiet_steady(point, transistors["load"])
+        shift = transistors["mean_vout"] - mean_vout
+    return {"matched_error_pct": relative_error_pct(figures["ripple"], transistors["ripple_mv"] * 1e-3),
+            "matched_ripple_mv": figures["ripple"] * 1e3, "matched_span": figures["span"],
+            "matched_unit_ua": point.unit(transistors["mean_vout"]) * 1e6,
+            "matched_trip_move_mv": (point.offset - corner.offset) * 1e3, "matched_vout_error_mv": -shift * 1e3}
 
 
 STEP_AT = 852e-9  # the droop bench's step
@@ -138,7 +157,7 @@ def main():
         corner = corner_of(parts, vdd)
         save_corner(corner, folder / "corner.json")
         save_sink(parts, folder / "sink.json")
-        results = {**agreement(corner, transistors), **loop_figures(corner),
+        results = {**agreement(corner, transistors), **matched(corner, transistors), **loop_figures(corner),
                    **stress_figures(corner, parts["unit_sensitivity"])}
     except (ngspice.SimulationError, measure.MeasureError, OSError, ValueError) as failure:
         print(f"model: {failure}", file=sys.stderr)

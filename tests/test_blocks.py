@@ -168,3 +168,55 @@ def test_sink_curve_fails_on_sweeps_that_differ():
     shifted[:, 0] += 0.01
     with pytest.raises(measure.MeasureError):
         blocks.sink_curve(shifted, off)
+
+
+# UNIT CURRENT
+
+def sweep(vout, current):
+    return np.column_stack([vout, current])
+
+
+def test_unit_current_is_the_mean_of_the_units_on():
+    # Four units of 0.7 mA at 0.9 V, falling by 2 mA a volt each, beside a 10 uA bleeder
+    vout = np.arange(0.6, 1.101, 0.01)
+    off = sweep(vout, np.full(vout.shape, -10e-6))
+    on = sweep(vout, 4 * (0.7e-3 - 2e-3 * (vout - 0.9)) - 10e-6)
+    swept, current = blocks.unit_current(on, off, 4, conducting_to=0.9)
+    assert np.interp(0.9, swept, current) == pytest.approx(0.7e-3, rel=1e-9)
+    assert np.interp(1.0, swept, current) == pytest.approx(0.5e-3, rel=1e-9)
+
+
+def test_unit_current_fails_with_the_states_swapped_or_the_sweeps_apart():
+    vout = np.arange(0.6, 1.101, 0.01)
+    off = sweep(vout, np.full(vout.shape, -10e-6))
+    on = sweep(vout, 0.7e-3 - 2e-3 * (vout - 0.9))
+    with pytest.raises(measure.MeasureError):
+        blocks.unit_current(off, on, conducting_to=0.9)
+    with pytest.raises(measure.MeasureError):
+        blocks.unit_current(on[:-1], off)
+    shifted = on.copy()
+    shifted[:, 0] += 0.01
+    with pytest.raises(measure.MeasureError):
+        blocks.unit_current(shifted, off)
+
+
+def test_unit_current_may_end_at_zero_above_the_conducting_range():
+    vout = np.array([0.8, 0.9, 1.0, 1.1])
+    off = sweep(vout, np.zeros(4))
+    on = sweep(vout, np.array([0.4e-3, 0.2e-3, 0.0, -1e-9]))
+    assert blocks.unit_current(on, off, conducting_to=0.9)[1][1] == pytest.approx(0.2e-3)
+    with pytest.raises(measure.MeasureError):
+        blocks.unit_current(on, off)
+
+
+@pytest.mark.parametrize("load, unit, count", [
+    (3e-3, 0.717e-3, 4), (3e-3, 1.157e-3, 3), (3e-3, 0.414e-3, 7), (3e-3, 0.430e-3, 7),
+    (0.2e-3, 0.7e-3, 1), (20e-3, 0.4e-3, 16)])
+def test_loop_units_carry_the_load(load, unit, count):
+    assert blocks.loop_units(load, unit) == count
+
+
+@pytest.mark.parametrize("load, unit", [(-1e-3, 0.7e-3), (3e-3, 0.0), (3e-3, -0.7e-3)])
+def test_loop_units_refuse_a_bad_load_or_unit(load, unit):
+    with pytest.raises(ValueError):
+        blocks.loop_units(load, unit)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from suturerail import activity, measure, model, nbti
+from suturerail import activity, measure, model, model_bench, nbti
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -535,3 +535,30 @@ def test_nbti_growth_is_zero_without_sensitivity_and_falls_with_weaker_units():
     for controller in (model.RingController(), model.ShiftController()):
         strong = nbti.growth(FF_COLD, controller, 10e-3, loads=loads)
         assert strong.ripple_after < strong.ripple_before
+
+
+# AGREEMENT
+
+@pytest.mark.parametrize("value, reference, error", [(11.0, 10.0, 10.0), (9.0, 10.0, 10.0), (20.0, 10.0, 100.0),
+                                                     (10.0, 20.0, 50.0)])
+def test_relative_error_of_known_pairs(value, reference, error):
+    assert model_bench.relative_error_pct(value, reference) == pytest.approx(error)
+
+
+@pytest.mark.parametrize("reference", [0.0, -1.0, float("nan")])
+def test_relative_error_fails_without_a_reference(reference):
+    with pytest.raises(measure.MeasureError):
+        model_bench.relative_error_pct(10.0, reference)
+
+
+def test_agreement_takes_the_block_parameters_as_they_are_with_the_noise_off():
+    noisy = replace(SS_HOT, noise=0.5e-3)
+    quiet = model.run(SS_HOT, model.RingController(), model_bench.ramped(3e-3), periods=200)
+    expected = model.steady(quiet, 150)["ripple"]
+    transistors = {"load": 3e-3, "ripple_mv": expected * 1e3 * 1.25, "mean_units": 7.5, "mean_vout": 0.9015}
+    figures = model_bench.agreement(noisy, transistors)
+    assert figures["quiet_ripple_mv"] == pytest.approx(expected * 1e3, rel=1e-12)
+    assert figures["ripple_error_pct"] == pytest.approx(20.0)
+    # Nothing of the transistor run's operating point enters the row.
+    moved = dict(transistors, mean_units=6.0, mean_vout=0.91)
+    assert model_bench.agreement(noisy, moved)["ripple_error_pct"] == figures["ripple_error_pct"]
