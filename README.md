@@ -29,7 +29,7 @@ through d_cosim or as a synthesised netlist of sg13g2_stdcell cells on transisto
 ## Results
 
 All figures below come from one clean-clone run of `.ci/run` (`signoff run` whole on each configuration)
-of this design at commit 1ed4146. The comparator, the trim array and the power array are extracted from their
+of this design at commit 47e555c. The comparator, the trim array and the power array are extracted from their
 Magic layouts (capacitance only, parallel fingers merged, strap resistances estimated in
 `spice/dldo_core.spice`); the clock buffer and the kit cells are schematics, the clock buffer with estimated
 wire loads, as the architecture keeps it undrawn. The loop benches run the synthesised controller through
@@ -41,38 +41,58 @@ controller.
 |---|---|---|---|---|---|---|
 | function, function_typical: mean VOUT error at 3 mA | at most 25 mV | 0.16 | 0.35 | 1.46 | 4.52 | startup |
 | startup: settled within 25 mV | at most 1000 ns | 445 | 388 | 385 | 326 | startup |
-| ripple at 3 mA | at most 45 mV | 12.7 | 8.5 | 9.1 | 16.6 | startup |
+| ripple at 3 mA (at ff_cold one of two steps, see below) | at most 45 mV | 12.7 | 8.5 | 9.1 | 16.6 | startup |
 | lco_mode: main-code span over 200 cycles | at most 1 | 0 | 0 | 1 | 0 | startup |
 | vout_1ma: mean error | at most 25 mV | 1.69 | 0.03 | 1.09 | 1.78 | load |
 | vout_6ma: mean error | at most 25 mV | 2.03 | 0.78 | 0.71 | 0.88 | load |
-| droop, 2 to 4 mA in 1 ns | at most 110 mV | 25.4 | 38.0 | 43.8 | 20.3 | droop |
-| recovery into the ripple band | at most 200 ns | 66.4 | 139.4 | **220.8** | 0 | droop |
+| droop, 2 to 4 mA in 1 ns, the bench's one phase of the step | at most 110 mV | 25.4 | 38.0 | 43.8 | 20.3 | droop |
+| recovery into the ripple band: **missed at tt, ss_cold and ss_hot**, by the step's phase; the bench's one phase | at most 200 ns | **missed** (66.4) | **missed** (139.4) | **missed** (220.8) | 0 | droop |
 | supply_noise: ripple rise, 30 mV at 5 MHz | at most 30 mV | 6.1 | 4.5 | 5.9 | 5.3 | vin_noise |
 | array_current: 16 units, 1.1 V, -40 C and 125 C | at least 6.0 mA | 7.45, 7.20 | 6.76, 6.50 | 6.76, 6.50 | 8.33, 8.11 | array |
 | bleeder: bleed current less off leakage, -40 C and 125 C | at least 0 uA | 7.9, 11.1 | 6.4, 9.2 | 6.4, 9.2 | 10.6, 12.3 | array |
-| quiescent, no load | at most 200 uA | 70.4 | | | | iq |
+| quiescent, no load: the parked current, without the 9.2 uA of bleeder current that the loop resupplies | at most 200 uA | 70.4 | | | | iq |
 | offset_trimmed, worst of 20 samples | at most 2 mV | 0.63 | 0.38 | 0.63 | 0.63 | offset |
 | trim_range: least margin, 20 samples | at least 0 mV | 7.5 | 2.5 | 4.5 | 10.5 | offset |
 | offset_untrimmed (stretch, no limit): sigma of 20 samples | | 3.61 | 4.29 | 4.36 | 3.22 | offset |
 | ckd_late: CLK to CKD | at most 1.9 ns | 1.06 | 1.59 | 1.72 | 0.68 | clock_buffer |
 | dec_margin: DEC settled before CKD, 1 mV, codes 0 and +-15 | at least 0.2 ns | 0.46 | 0.64 | 0.78 | 0.28 | comparator |
 | vref_kick | at most 1 mV | **1.77** | **1.42** | **1.52** | **2.15** | comparator |
-| stress_balance: worst unit on-time from the mean, model | at most 10 % | 2.3 | 2.6 | 8.0 | 2.5 | model |
-| model_agreement: model ripple against the transistors at 3 mA | at most 20 % | 4.4 | 3.7 | 8.6 | 7.3 | model |
-| nbti_stretch (stretch): ripple growth under NBTI, model | at most 20 % | -2.12 | 0.45 | -0.81 | -1.13 | model |
+| stress_balance: worst unit on-time from the mean, model | at most 10 % | 3.1 | 4.3 | 7.5 | 2.9 | model |
+| model_agreement: model ripple against the transistors at 3 mA, block parameters | at most 20 % | 5.7 | 6.1 | 9.6 | 7.4 | model |
+| nbti_stretch (stretch): ripple growth under NBTI, model | at most 20 % | -0.16 | -1.79 | -1.42 | 0.96 | model |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | logic |
 | flow_setup: worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | **-0.571** | | | | flow |
 | flow_hold, flow_routed | at least 0 ns, 0 | 0.104, 0 | | | | flow |
 | enable_clear: units on after EN falls, CLK held | at most 0.5 | 0.0000045 | | | | enable |
-| ripple_stretch | at most 20 mV | 12.7 | 8.5 | 9.1 | 16.6 | startup |
+| ripple_stretch (at ff_cold one of two steps, see below) | at most 20 mV | 12.7 | 8.5 | 9.1 | 16.6 | startup |
 | main_code_gate: CLK to the main-code unit gates, first climb | at most 4 ns | 2.40 | 3.60 | 3.71 | 1.70 | startup |
 
 The startup overshoot is 120, 74, 67 and 174 mV at tt, ss_cold, ss_hot and ff_cold, and the droop bench's
-overshoot after the load step 7.0, 6.3, 13.3 and 14.4 mV (same run). Against the run at 1b6984c this run has
-the faster select tree, the shortened co-simulation SDF and the trim codes of the drawn nominal blocks.
-Recovery moved from 240.8 to 139.4 ns at ss_cold and from 165.9 to 220.8 ns at ss_hot, so the row still
-misses at one corner, and the supply-noise rise grew at ss_hot and ff_cold (1.0 to 5.9 mV, 1.4 to 5.3 mV),
-inside its 30 mV.
+overshoot after the load step 7.0, 6.3, 13.3 and 14.4 mV (same run).
+
+The droop bench steps the load at one instant of the limit cycle, so its droop and recovery are figures of
+one phase of the step. Recovery misses the 200 ns at tt, ss_cold and ss_hot depending on that phase. At tt
+we placed the 2 to 4 mA step at six successive periods of the 2 mA limit cycle, 3 ns after a CLK rise
+(extracted comparator, trim array and power array, controller in co-simulation, VREF through 10 kohm, run
+once outside CI). Recovery into the 4 mA band widened by 2 mV, as the droop bench measures it, was 213 to
+240 ns at four phases and 72 to 73 ns at two, and a step 7 ns after the CLK rise gave 237 ns. At ss_cold the
+same step gave 254 ns. The droop at tt ranged from 28 to 42 mV over those phases, against 25.4 mV at the
+bench's phase, and the loop model's worst over ten phases of the present rule is 63.4 mV (transient rules
+below, on the earlier block parameters). The fix is the take-back rule chosen on the loop model, which is not in the RTL yet.
+
+At ff_cold the steady ripple near 3 mA sits on either of two steps, depending on the trim code and the load.
+The whole circuit at ff_cold and 3 mA gives 16.6 mV with a span of 0 at the loop benches' trim code -2, and
+36.1 mV with a span of 1 at code -5, the code that a search with a finer time step keeps on the nominal
+blocks (extracted blocks, controller in co-simulation, run once outside CI). A part's own code follows its
+mismatch, so the 16.6 mV is one operating point, and the ripple can reach the higher step of about 35 mV
+that the load sweep (34.3 mV at 2.75 mA, crossings below) and the loop model (36.6 mV at 2.75 mA, noise off,
+`doc/ripple_load.png`) show. The 45 mV row and the span row hold on either step.
+
+The quiescent bench averages the VIN current over 10 periods of the parked no-load state with every unit
+off, so the bleeder's current is drawn from the output capacitor in that window. On average the loop
+resupplies it from VIN through the units: 9.2 uA at tt (the model bench's array block run in this run,
+VOUT at 0.9 V, every unit off, the bleeder less the off array's leakage), so the no-load VIN current is about
+79.6 uA, 13 % above the printed 70.4 uA.
 
 Every planted fault was caught in the same run: the power-array fault (half the switch fingers in every
 slice) by array_current, the trim-array layout fault (a finger without its gate via) by its block's row,
@@ -81,8 +101,9 @@ joined one unit back, so the head steps the wrong way) by the logic bench.
 
 The drawn blocks pass their own configurations in the same run, each with zero DRC errors and an LVS
 match: comparator (12,903 um2, decision_time at most 0.8 ns on the block alone), offset_trim (816.86 um2,
-trim_idle_balance) and power_array (1920.1 um2, array_current on the extracted layout). Every row not met
-stands in `signoff/pending` with its reason: recovery at ss_cold, vref_kick at every corner and flow_setup.
+trim_idle_balance) and power_array (1,980.2 um2, array_current and sink_current on the extracted layout).
+Every row not met stands in `signoff/pending` with its reason: recovery at tt, ss_cold and ss_hot, vref_kick
+at every corner and flow_setup.
 
 The loop benches set the trim code that the production search (`suturerail/trim.py`) finds on the drawn
 nominal comparator and trim array at each corner, through the extracted comparator and trim array and the
@@ -243,7 +264,7 @@ has its own model:
 
 | Parameter | Block run |
 |---|---|
-| u(V) and du/dVIN, one unit | power array, DC sweep of VOUT from 0.6 to 1.1 V and of VIN by 20 mV either side |
+| u(V) and du/dVIN, one unit | the array on the core's straps (`power_stage`) with VIN through 0.5 ohm, the mean current of the units nearest to carrying 3 mA, DC sweep of VOUT from 0.6 to 1.1 V and of VIN by 20 mV either side |
 | s_i, the spread of the 18 units | power array with the kit's mismatch sections, fixed seed, each unit alone at 0.9 V |
 | I_bleed, G_bleed | power array with every unit off |
 | sink current against VOUT, kept for the model | power array, every unit off, DC sweep of VOUT from 0.85 to 1.15 V with SINK high and low |
@@ -256,11 +277,19 @@ has its own model:
 
 The bench then runs the whole circuit once at 3 mA from VOUT preset at VREF, with the load ramped up over
 30 periods so that the loop reaches it without a full-rate climb, for 200 periods, and takes its steady
-ripple over the last 150, where the code has settled at every corner (from period 50 on at ss_hot). Steady ripple at K = 3 moves in steps with I/u, so for model_agreement the model
-runs at that run's own operating point with its noise off: u is scaled so that the model's I/u equals the
-run's mean units on, and the trip point is moved so that the model's mean VOUT equals the run's, since u
-falls with VOUT. The model's own figures (ripple, droop, recovery) use the block parameters as they are,
-with the noise on and a fixed seed.
+ripple over the last 150, where the code has settled at every corner (from period 50 on at ss_hot).
+model_agreement compares the model's steady ripple over the same window, with the same load and every
+parameter from the block runs, with the transistors'. The model's noise is off for this figure, since the
+transistor run is noiseless. The model's own figures (ripple, droop, recovery) use the same parameters with
+the noise on and a fixed seed.
+
+Steady ripple at K = 3 moves in steps with I/u, so the unit current must be the one that the loop's units
+carry. In the loop they draw from VIN through the bench's 0.5 ohm and the core's VIN and VOUT straps,
+which also carry the load, and each unit then carries 1.2 to 2.1 % less than at the array's own pins. The
+unit-current run therefore puts the array on its straps and takes the mean current of the units that carry
+3 mA. For comparison the bench also prints the model's ripple with u and the trip point fitted to the
+transistor run (u scaled to its mean units on, the trip point moved until the mean VOUT agrees). That
+figure gates nothing.
 
 stress_balance is the largest departure of a unit's on-time fraction from the mean, in percent, over a
 2000-cycle profile: 250 periods each at loads that hold n at 3, 5 and 7 and at 2, 4 and 6, then 2 and 4 mA
@@ -277,29 +306,31 @@ same run; the transistor run has the comparator, trim array and power array extr
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| unit current at 0.9 V, block run | 717 uA | 430 uA | 414 uA | 1157 uA |
-| CLK to dither-pair gates, to main-code gates, block run | 1.90, 2.47 ns | 2.72, 3.59 ns | 2.84, 3.72 ns | 1.34, 1.73 ns |
-| comparator trip point at the loop's code, noise estimate (rms) | +0.5 mV, 0.41 mV | +0.5 mV, 0.30 mV | +1.5 mV, 0.52 mV | +0.5 mV, 0.35 mV |
-| transistor ripple at 3 mA over 150 periods | 12.84 mV | 6.04 mV | 9.17 mV | 16.79 mV |
-| model ripple at the transistor run's operating point, noise off | 13.64 mV | 6.58 mV | 10.03 mV | 18.30 mV |
-| model_agreement | 6.3 % | 8.9 % | 9.3 % | 9.0 % |
-| model ripple at 3 mA, block parameters as they are, noise on | 16.9 mV, span 0 | 4.4 mV, span 0 | 13.1 mV, span 1 | 37.1 mV, span 1 |
-| model droop and recovery, 2 to 4 mA | 37.4 mV, 164 ns | 48.7 mV, 186 ns | 36.9 mV, 90 ns | 18.2 mV, 0 ns |
-| published controller: ripple and code span at 3 mA | 36.9 mV, 3 | 11.4 mV, 2 | 18.9 mV, 3 | 62.6 mV, 3 |
-| stress_balance, ring | 2.6 % | 8.6 % | 5.0 % | 3.2 % |
-| stress balance, published controller | 246 % | 206 % | 199 % | 258 % |
-| nbti_stretch, ring (largest threshold shift) | -1.59 % (24.5 mV) | -0.27 % (25.1 mV) | -0.50 % (25.2 mV) | +1.38 % (24.2 mV) |
-| NBTI ripple growth, published controller | -2.17 % | -0.08 % | +1.11 % | +0.15 % |
+| unit current at 0.9 V: at the array's pins, in the loop (units averaged) | 716.9, 707.0 uA (4) | 430.3, 421.1 uA (7) | 413.7, 405.2 uA (7) | 1156.5, 1142.8 uA (3) |
+| CLK to dither-pair gates, to main-code gates, block run | 1.90, 2.33 ns | 2.72, 3.48 ns | 2.85, 3.61 ns | 1.34, 1.64 ns |
+| comparator trip point at the loop's code, noise estimate (rms) | +0.5 mV, 0.41 mV | -0.5 mV, 0.30 mV | +0.5 mV, 0.52 mV | -0.5 mV, 0.35 mV |
+| transistor ripple and code span at 3 mA over 150 periods | 12.79 mV, 0 | 8.54 mV, 0 | 9.20 mV, 1 | 16.93 mV, 0 |
+| model ripple and code span at 3 mA, noise off | 13.52 mV, 0 | 9.06 mV, 0 | 10.09 mV, 1 | 18.17 mV, 0 |
+| model_agreement | 5.7 % | 6.1 % | 9.6 % | 7.4 % |
+| model fitted to the transistor run, against the transistors (gates nothing) | 4.4 % | 3.7 % | 8.6 % | 7.4 % |
+| model ripple and code span at 3 mA, noise on | 14.23 mV, 0 | 9.28 mV, 0 | 10.79 mV, 1 | 18.17 mV, 0 |
+| model droop and recovery, 2 to 4 mA, one phase | 36.3 mV, 213 ns | 41.4 mV, 176 ns | 54.4 mV, 220 ns | 35.1 mV, 43 ns |
+| published controller: ripple and code span at 3 mA | 36.2 mV, 3 | 13.9 mV, 2 | 16.8 mV, 3 | 64.9 mV, 3 |
+| stress_balance, ring | 3.1 % | 4.3 % | 7.5 % | 2.9 % |
+| stress balance, published controller | 244 % | 204 % | 200 % | 258 % |
+| nbti_stretch, ring (largest threshold shift) | -0.16 % (24.5 mV) | -1.79 % (25.0 mV) | -1.42 % (25.3 mV) | +0.96 % (24.2 mV) |
+| NBTI ripple growth, published controller | -1.21 % | -0.44 % | -1.82 % | -0.27 % |
 
-The model at the operating point agrees with the transistors within 10 % at every corner. With the block
-parameters as they are, the model's own ripple at 3 mA can sit on another step of the ripple against I/u
-(ff_cold), which is why the agreement row matches the operating point first; `doc/ripple_load.png` shows
-the model's ripple over 0.25 to 6 mA at the four corners with the transistor runs' 3 mA points. The model's
-droop is within about 12 mV of the droop bench's and its recovery misses nowhere, while the droop bench
-misses at ss_cold; the model does not hold the recovery row, the transistors do. The published controller,
-on the same plant, has a code span of 2 to 3 units and 2 to 4 times the ripple, and its units' on-time
-departs from the mean by 200 to 260 %. The ballast resistor makes a unit lose only about 0.13 to 0.15 mA per
-volt of threshold shift, so NBTI moves the ring's ripple by under 2 % at every corner.
+The model meets the agreement row at every corner with the block parameters alone, within 10 %. Its margin
+lies in u more than in the row. Scaling u in steps of 0.4 % moves the ripple onto the next step 0.4 % away
+at ff_cold and 0.8 to 1.6 % away at the other corners, because the ripple against I/u has steps
+(`doc/ripple_load.png`, the model's ripple over 0.25 to 6 mA at the four corners with the transistor runs'
+3 mA points). The model's droop after the step at the droop bench's instant is within about 15 mV of the
+droop bench's, and its recovery misses the 200 ns at tt and ss_hot, where the droop bench gives 66.4 and
+220.8 ns at the same instant. The published controller, on the same plant, has a code span of 2 to 3 units
+and 1.5 to 3.6 times the ripple, and its units' on-time departs from the mean by 200 to 260 %. The ballast
+resistor makes a unit lose only about 0.13 to 0.15 mA per volt of threshold shift, so NBTI moves the ring's
+ripple by under 2 % at every corner.
 
 The clock-buffer fault (two more starved stages in the CKD line) lengthens the block-run loop delay at
 ss_hot from 2.84 to 3.25 ns for the dither pair and from 3.72 to 4.12 ns for the main code, and at ff_cold
@@ -325,7 +356,9 @@ ss_cold and ss_hot at 1.10 V, ff_cold at 1.32 V) and on model-bench runs of the 
 end of the VIN range (tt at 1.10 and 1.32 V, ss_cold and ss_hot at 1.32 V, ff_cold at 1.10 V). Those runs
 predate `sink.json`, so the sink at the CI points is the drawn slice's current at VOUT 0.9 and 1.0 V from
 the array table above, held flat outside, and at the other supply it is moved by the square law. The run
-took 20.6 CPU minutes on two processes.
+took 20.6 CPU minutes on two processes. Those block runs also predate the unit current taken on the core's
+straps, so their u is that of the array's own pins, 1.2 to 2.1 % above the loop's (loop model, above). The
+table has not been rerun with the new u.
 
 We recommend the half take-back at once, also where the run's last edge took n to 0, with the soft start
 (10, 10 and 5 high decisions before the first three units, then K, no full rate before the first
@@ -404,40 +437,39 @@ trace rises in under 0.1 ns, so the search takes the unit rise of the CI corner 
 
 ### CPU time
 
-The latest clean-clone run of `.ci/run`, at commit 1ed4146, passed and took 192.2 CPU minutes (11,444 s user
-and 89 s system) and 31.5 minutes on 8 cores, but another job ran two ngspice and Icarus processes on the
-same machine throughout, so ten processes shared eight cores. Every run folder took 1.3 to 1.5 times as long
-as in the run below (startup 33.6, droop 32.7, offset 48.1 CPU minutes), and the model bench's own CPU time
-rose by 10 to 15 %, so that figure is not a clean measure; the run has not been repeated alone. It stands on
-the pending list. Against the run below the flow takes about 6.8 minutes in place of 4.0.
-
-The clean-clone run of `.ci/run` at commit 1b6984c took 159.4 CPU minutes (9,487 s user and 75 s system,
-`/usr/bin/time` of the whole script) and 22.6 minutes on 8 cores, with nothing else on the machine, inside
-the 180 CPU minutes that CI may take. A two-core machine would need about 80 minutes, inside CI's 120. Each
+The clean-clone run of `.ci/run` at commit 47e555c passed and took 416.2 CPU minutes (24,820 s user and
+154 s system, `/usr/bin/time` of the whole script) and 56.5 minutes on 8 cores, with nothing else on the
+machine. That is more than twice the 180 CPU minutes that CI may take, and a two-core machine would need
+about 208 minutes, past CI's 120. The run stands on the pending list. Apart from the flow, which grew with
+the faster select tree, and the model's short unit-current run added since, the benches do the same work as
+in the run at 1b6984c, which took 159.4 CPU minutes and 22.6 minutes on 8 cores on the machine of that day.
+This machine is slower. Alone on it, the nominal trim search at tt (`signoff sim signoff/dldo.toml offset
+--corner tt --samples 0`, 9 simulations) took 37.4 s of CPU time against the 20.4 s recorded at a1cf85b,
+and with eight runs at once every simulation's run folder took 2.0 to 3.0 times as long as at 1b6984c. Each
 ngspice run is one thread, so the time each run folder took, from its first file to its last, is its CPU
 time to within the load of the machine; the command benches print their own CPU time.
 
-| Bench, all its runs in the clean-clone run at 1b6984c | Runs | CPU | Longest run |
-|---|---|---|---|
-| startup (282 periods) | 4 corners | 21.8 min | 342 s, ff_cold |
-| vin_noise (210 periods) | 4 corners | 15.9 min | 267 s, ff_cold |
-| droop (215 periods) | 4 corners | 21.7 min | 350 s, ss_cold |
-| model (block runs and 200 periods of the whole circuit) | 4 corners | 23.1 min | 391 s, ss_cold |
-| load (165 periods) | 4 corners | 11.9 min | 194 s, ss_cold |
-| offset (trim search, 20 samples, one ngspice process a sample) | 80 | 32.9 min | 38 s |
-| comparator | 4 corners | 11.9 min | 194 s |
-| iq (gate-level controller, 15 periods) | 1 | 8.2 min | 492 s |
-| flow (stock OpenROAD flow and its timing) | 1 | 4.0 min | 237 s |
-| enable, clock_buffer, array, logic | 25 | 1.5 min | 47 s |
-| sum of the run folders | | 152.9 min | |
-| the rest (build, tests, the drawn blocks' own configurations, the faults) | | about 6.5 min | |
+| Bench, all its runs | Runs | CPU at 47e555c | Longest run | CPU at 1b6984c |
+|---|---|---|---|---|
+| startup (282 periods) | 4 corners | 62.0 min | 1019 s, tt | 21.8 min |
+| vin_noise (210 periods) | 4 corners | 46.5 min | 821 s, ff_cold | 15.9 min |
+| droop (215 periods) | 4 corners | 62.4 min | 983 s, tt | 21.7 min |
+| model (block runs and 200 periods of the whole circuit) | 4 corners | 55.5 min | 892 s, ff_cold | 23.1 min |
+| load (165 periods) | 4 corners | 36.1 min | 595 s, ff_cold | 11.9 min |
+| offset (trim search, 20 samples, one ngspice process a sample) | 80 | 83.4 min | 107 s | 32.9 min |
+| comparator | 4 corners | 25.2 min | 420 s, ss_cold | 11.9 min |
+| iq (gate-level controller, 15 periods) | 1 | 16.4 min | 984 s | 8.2 min |
+| flow (stock OpenROAD flow and its timing) | 1 | 12.5 min | 749 s | 4.0 min |
+| enable, clock_buffer, array, logic | 22 | 4.6 min | 130 s, enable | 1.5 min |
+| sum of the run folders | | 404.5 min | | 152.9 min |
+| the rest (build, tests, the drawn blocks' own configurations, the faults) | | about 11.7 min | | about 6.5 min |
 
 The run before it, at commit 38f4970, took 186.0 CPU minutes and 26.0 minutes on 8 cores. The startup,
 load and supply-noise decks now keep the co-simulation's time-step tolerance at 3 (`.option xtrtol=3`)
 instead of the 1 that d_cosim sets. Run at each corner against the 38f4970 run, every figure of those
 three benches held to 0.05 mV and settle_ns to 0.1 ns, and the three benches took 15 to 28 % less CPU time
 at the corners. At 7 the load deck stopped on a time step at ss_hot, and in the model bench's whole-circuit
-run a tolerance of 3 moved model_agreement at ss_hot from 9.3 to 10.8 % for 7 % less time, so the model
+run a tolerance of 3 moved the transistor ripple at ss_hot from 9.18 to 9.05 mV for 7 % less time, so the model
 and droop benches keep the default (design failures, load bench stopped with the co-simulation tolerance
 at 7). The trim search runs every simulation of a sample in one ngspice process, which loads the kit's
 models and the cells once; ending a staircase early did not keep the figures (design failures, staircases
@@ -520,7 +552,7 @@ sampling DEC with EN low.
 | VREF | input | 0.9 V reference, held by 15 pF of cap_cmim inside the comparator |
 | VOUT | output | regulated output, 0 to 6 mA on 1 nF |
 | CLK | input | 100 MHz sampling clock |
-| EN | input | high regulates; low turns every unit off at once, with or without a clock |
+| EN | input | high regulates; low turns every unit off at once, with or without a clock. EN is the controller's only reset and must be held low until VIN is inside its range. With EN high from power-up the ring can start in a state that it never leaves, and VOUT is then not regulated (for example every unit on) |
 | TRIM[4:0] | input | signed trim code s = +TRIM[3:0] with TRIM[4] high, -TRIM[3:0] with TRIM[4] low; the trip point rises with s |
 | TEST | output | comparator decision registered at CKD |
 
@@ -620,7 +652,7 @@ missing. The committed `doc/ripple_load.png` was drawn from the clean-clone CI r
 |---|---|
 | xschem/ | leaf schematics: comparator, offset_trim, power_array, clock_buffer |
 | layout/ | Magic Tcl scripts of the drawn blocks (comparator, offset_trim, power_array) |
-| spice/ | dldo_core above the leaves, the d_cosim view of the controller |
+| spice/ | dldo_core above the leaves with the power array on its straps (power_stage), the d_cosim view of the controller |
 | rtl/ | ring controller SystemVerilog |
 | tb/ | controller benches and reference model for Icarus |
 | benches/ | ngspice decks, one a bench, and the shared loop fixture |

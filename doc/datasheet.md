@@ -18,7 +18,7 @@ searched in production through the TEST pin at 25 C.
 | VREF | input | 0.9 V | comparator reference, held inside by 15 pF of cap_cmim |
 | VOUT | output | 0.9 V | regulated output, 0 to 6 mA |
 | CLK | input | 0 to VIN, 100 MHz | sampling clock |
-| EN | input | 0 to VIN, asynchronous | high regulates, low turns every unit off at once with or without a clock |
+| EN | input | 0 to VIN, asynchronous | high regulates, low turns every unit off at once with or without a clock. EN is the controller's only reset and must be held low until VIN is inside its range. With EN high from power-up the controller can start in a state that it never leaves, and VOUT is then not regulated (for example every unit on) |
 | TRIM[4:0] | input | 0 to VIN, static | signed trim code, +TRIM[3:0] with TRIM[4] high and -TRIM[3:0] with TRIM[4] low (the trip point rises with the code) |
 | TEST | output | 0 to VIN | comparator decision registered at every CKD edge, also while EN is low |
 
@@ -58,7 +58,7 @@ Only the loop model section below comes from the loop model.
 
 | Run | Contents | Commit |
 |---|---|---|
-| CI | clean-clone run of `.ci/run`, `signoff run` whole on each configuration | 1b6984c |
+| CI | clean-clone run of `.ci/run`, `signoff run` whole on each configuration | 47e555c |
 | crossings | `make crossings`, each block's shortest bench, the no-load case and the start-up outside the CI corners | |
 | gatelevel | `make gatelevel`, the whole circuit with the synthesised controller on transistors at ss_hot | |
 | trim-temperature | `make trim-temperature`, the trim search at 25 C and the trip point at the kept code from -40 C to 125 C | e15c5d5 |
@@ -75,16 +75,24 @@ ripple, 445 ns of settling, 121 mV of start-up overshoot, 25.5 mV of droop and 6
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Mean VOUT error | 1 mA | 0.81 | 1.12 | 2.73 | mV | at most 25 | extracted | CI |
-| Mean VOUT error | 3 mA | 0.16 | 0.16 | 4.54 | mV | at most 25 | extracted | CI |
-| Mean VOUT error | 6 mA | 1.50 | 2.06 | 2.06 | mV | at most 25 | extracted | CI |
-| Steady ripple, peak to peak | 3 mA, 200 periods | 6.0 | 12.8 | 16.6 | mV | at most 45 (stretch 20) | extracted | CI |
+| Mean VOUT error | 1 mA | 0.03 | 1.69 | 1.78 | mV | at most 25 | extracted | CI |
+| Mean VOUT error | 3 mA | 0.16 | 0.16 | 4.52 | mV | at most 25 | extracted | CI |
+| Mean VOUT error | 6 mA | 0.71 | 2.03 | 2.03 | mV | at most 25 | extracted | CI |
+| Steady ripple, peak to peak | 3 mA, 200 periods; at ff_cold one of two steps, up to about 35 mV (below) | 8.5 | 12.7 | 16.6 | mV | at most 45 (stretch 20) | extracted | CI |
 | Main-code span | 3 mA, 200 periods | 0 | 0 | 1 | units | at most 1 | extracted | CI |
-| Supply-noise ripple rise | 3 mA, 30 mV at 5 MHz on VIN | 1.0 | 6.0 | 6.0 | mV | at most 30 | extracted | CI |
+| Supply-noise ripple rise | 3 mA, 30 mV at 5 MHz on VIN | 4.5 | 6.1 | 6.1 | mV | at most 30 | extracted | CI |
 
 The mean error is the magnitude of the mean of VOUT less VREF. With the synthesised controller on
 transistors in place of the co-simulation view, ss_hot at 3 mA gives 9.6 mV of ripple, a span of one unit
 and a mean error of 1.76 mV over the last 50 of 100 periods (gatelevel run).
+
+At ff_cold the ripple near 3 mA sits on either of two steps, depending on the trim code and the load. At
+the loop benches' trim code -2 the whole circuit gives 16.6 mV with a span of 0, and at code -5, the code
+that a trim search with a finer time step keeps on the nominal blocks, 36.1 mV with a span of 1 (extracted
+blocks, controller in co-simulation, run once outside CI). A part's own code follows its mismatch, so the
+ripple can reach the higher step of about 35 mV that the load sweep (34.3 mV at 2.75 mA, crossings run) and
+the loop model (36.6 mV at 2.75 mA, CI run, `ripple_load.png` below) show. The 45 mV row and the span row
+hold on either step.
 
 Outside the CI corners the ripple stays inside its 45 mV and the span inside one unit, but the 20 mV
 stretch row is missed in places (crossings run):
@@ -98,14 +106,22 @@ stretch row is missed in places (crossings run):
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Droop | 2 to 4 mA in 1 ns | 22.6 | 25.5 | 46.8 | mV | at most 110 | extracted | CI |
-| Recovery into the ripple band | 2 to 4 mA in 1 ns | 0 | 66.6 | **240.8 (ss_cold)** | ns | at most 200, **missed at ss_cold** | extracted | CI |
-| Overshoot after the load step | 2 to 4 mA in 1 ns | 6.9 | 6.9 | 19.2 | mV | | extracted | CI |
+| Droop | 2 to 4 mA in 1 ns, the droop bench's one phase of the step | 20.3 | 25.4 | 43.8 | mV | at most 110 | extracted | CI |
+| Recovery into the ripple band | 2 to 4 mA in 1 ns, the droop bench's one phase of the step | 0 | 66.4 | **220.8 (ss_hot)** | ns | at most 200, **missed at tt, ss_cold and ss_hot, depending on the step's phase** | extracted | CI |
+| Overshoot after the load step | 2 to 4 mA in 1 ns, the droop bench's one phase of the step | 6.3 | 7.0 | 14.4 | mV | | extracted | CI |
 | Start-up settling, within 25 mV | EN rise, 3 mA, VOUT from 0 V | 326 | 445 | 445 | ns | at most 1000 | extracted | CI |
 | Start-up overshoot above VREF | EN rise, 3 mA, VOUT from 0 V | 67 | 120 | 174 | mV | | extracted | CI |
 
-Recovery at ss_cold misses because the full-rate climb after the step carries the code past the load, and
-the correction leaves a last dip outside the band. Overshoot has no row of its own yet. The start-up
+The droop bench steps the load at one instant of the limit cycle, so the droop, recovery and overshoot
+above are for that phase of the step alone. Recovery misses the 200 ns at tt, ss_cold and ss_hot depending
+on the phase. At tt the step placed at six successive periods of the 2 mA limit cycle, 3 ns after a CLK
+rise, recovered in 213 to 240 ns at four phases and 72 to 73 ns at two, and a step 7 ns after the CLK rise
+took 237 ns. At ss_cold the same step took 254 ns (extracted blocks, controller in co-simulation, VREF
+through 10 kohm, run once outside CI). The droop at tt ranged from 28 to 42 mV over those phases, and the
+loop model's worst droop over ten phases with this controller's rule is 63.4 mV (README, transient rules,
+on the earlier block parameters).
+The full-rate climb after the step carries the code past the load, and the correction leaves a last dip
+outside the band. Overshoot has no row of its own yet. The start-up
 overshoot is largest at ff_cold (174 mV) and reaches 163 mV at ff, 125 C and 1.32 V and 182 mV with ff
 transistors and wcs passives at 1.32 V (crossings run).
 
@@ -124,12 +140,15 @@ periods before the step.*
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Quiescent current | tt, no load, clock running, settled state | | 68.9 | | uA | at most 200 at tt | extracted, controller as kit cells | CI |
+| Quiescent current, parked | tt, no load, clock running, settled state, without the 9.2 uA of bleeder current that the loop resupplies | | 70.4 | | uA | at most 200 at tt | extracted, controller as kit cells | CI |
 | No-load supply current | ff, 125 C, 1.32 V | | 390 | | uA | none outside tt | extracted, controller as kit cells | crossings |
 | No-load supply current | ff, 125 C, 1.10 V | | 239 | | uA | none outside tt | extracted, controller as kit cells | crossings |
 
 At tt the quiescent bench starts from the settled no-load state with every unit off and averages the
-supply current over the last 10 of its 15 periods. At ff and 125 C the no-load case does not park. The
+supply current over the last 10 of its 15 periods. In that window the bleeder's current comes from the
+output capacitor. On average the loop resupplies it from VIN through the units, 9.2 uA at tt (the bleeder
+less the off array's leakage at VOUT 0.9 V, model bench's array block run in the CI run), so the no-load VIN
+current is about 79.6 uA, 13 % above the parked figure. At ff and 125 C the no-load case does not park. The
 bleeder draws VOUT under VREF within the bench's window, the loop then dithers with up to two units on,
 and the drivers and the controller at 125 C draw the currents above. The quiescent row is set at tt only
 and gates nothing here, but the case is on the pending list. VOUT does not drift up at no load because the
@@ -208,12 +227,13 @@ the corner (README, loop model). Its figures come from the model bench in the CI
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Stress balance, worst unit from the mean | 2000-cycle profile with steady odd and even n | 2.6 | 2.6 | 8.6 | % | at most 10 | model | CI |
-| Steady ripple, model against transistors | 3 mA, the transistor run's operating point | 6.3 | 6.3 | 9.3 | % | at most 20 | model and extracted | CI |
-| Ripple growth after NBTI | 30 mV end-of-life shift at full activity, power law 1/6, loads 2.6 to 3.4 mA | -1.59 | -1.59 | 1.38 | % | at most 20, stretch | model | CI |
-| Stress balance, published controller | same profile | 199 | 246 | 258 | % | | model | CI |
+| Stress balance, worst unit from the mean | 2000-cycle profile with steady odd and even n | 2.9 | 3.1 | 7.5 | % | at most 10 | model | CI |
+| Steady ripple, model against transistors | 3 mA, block parameters, model noise off | 5.7 | 5.7 | 9.6 | % | at most 20 | model and extracted | CI |
+| Ripple growth after NBTI | 30 mV end-of-life shift at full activity, power law 1/6, loads 2.6 to 3.4 mA | -1.79 | -0.16 | 0.96 | % | at most 20, stretch | model | CI |
+| Stress balance, published controller | same profile | 200 | 244 | 258 | % | | model | CI |
 
-The 30 mV shift is an assumption, since the kit carries no NBTI fit. Each unit's shift follows its own
+The model's unit current is the mean of the units that carry 3 mA with the array on its straps and VIN
+through 0.5 ohm, as the loop's units draw it. The 30 mV shift is an assumption, since the kit carries no NBTI fit. Each unit's shift follows its own
 measured activity factor, and the ballast resistor leaves a unit only about 0.13 to 0.15 mA per volt of
 shift, so NBTI hardly moves the ripple.
 
