@@ -72,9 +72,8 @@ run is named, its result is in the README's results table.
      - Steady ripple at K = 3 moves in steps with I/u, so a model at VOUT = 0.9 V disagrees with the
        transistors by more than 20 % at many operating points.
      - medium
-     - The model runs with its noise off and every block parameter as measured. u is the mean current of
-       the units that carry 3 mA on the core's straps with VIN through 0.5 ohm, as the loop's units draw
-       it; at the array's own pins it sat 1.2 to 2.1 % high.
+     - Noise off, every parameter from the block runs. u is the mean current of the units carrying 3 mA
+       on the core's straps, VIN through 0.5 ohm, 1.2 to 2.1 % under the array's pins.
      - model_agreement on the model bench at the four corners (one whole-circuit run at 3 mA a corner,
        the load ramped up over 30 periods from VOUT at VREF, 150 steady periods).
    * - R10

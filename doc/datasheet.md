@@ -119,11 +119,11 @@ rise, recovered in 213 to 240 ns at four phases and 72 to 73 ns at two, and a st
 took 237 ns. At ss_cold the same step took 254 ns (extracted blocks, controller in co-simulation, VREF
 through 10 kohm, run once outside CI). The droop at tt ranged from 28 to 42 mV over those phases, and the
 loop model's worst droop over ten phases with this controller's rule is 63.4 mV (README, transient rules,
-on the earlier block parameters).
-The full-rate climb after the step carries the code past the load, and the correction leaves a last dip
-outside the band. Overshoot has no row of its own yet. The start-up
-overshoot is largest at ff_cold (174 mV) and reaches 163 mV at ff, 125 C and 1.32 V and 182 mV with ff
-transistors and wcs passives at 1.32 V (crossings run).
+on the earlier block parameters). The full-rate climb after the step carries the code past the load, and
+the correction leaves a last dip outside the band.
+
+Overshoot has no row of its own yet. The start-up overshoot is largest at ff_cold (174 mV) and reaches
+163 mV at ff, 125 C and 1.32 V and 182 mV with ff transistors and wcs passives at 1.32 V (crossings run).
 
 ![VOUT and the number of units on after EN rises at 3 mA, tt](startup_tt.png)
 
@@ -233,9 +233,9 @@ the corner (README, loop model). Its figures come from the model bench in the CI
 | Stress balance, published controller | same profile | 200 | 244 | 258 | % | | model | CI |
 
 The model's unit current is the mean of the units that carry 3 mA with the array on its straps and VIN
-through 0.5 ohm, as the loop's units draw it. The 30 mV shift is an assumption, since the kit carries no NBTI fit. Each unit's shift follows its own
-measured activity factor, and the ballast resistor leaves a unit only about 0.13 to 0.15 mA per volt of
-shift, so NBTI hardly moves the ripple.
+through 0.5 ohm, as the loop's units draw it. The 30 mV shift is an assumption, since the kit carries no
+NBTI fit. Each unit's shift follows its own measured activity factor, and the ballast resistor leaves a
+unit only about 0.13 to 0.15 mA per volt of shift, so NBTI hardly moves the ripple.
 
 ![Steady ripple against load, loop model](ripple_load.png)
 
