@@ -149,9 +149,9 @@ def power_array(folder, header, netlist, vdd):
         header=header, netlist=netlist, vdd=vdd, sources=units_sources(vdd), ports=array_ports(),
         sink_low=SINK_SWEEP[0], sink_high=SINK_SWEEP[1]))
     folder = Path(folder)
-    vout, unit = unit_current(read_table(folder / "vout_one.txt", 2), read_table(folder / "vout_off.txt", 2),
-                              conducting_to=VREF)
-    bleed = -read_table(folder / "vout_off.txt", 2)[:, 1]
+    off = read_table(folder / "vout_off.txt", 2)
+    vout, unit = unit_current(read_table(folder / "vout_one.txt", 2), off, conducting_to=VREF)
+    bleed = -off[:, 1]
 
     shift_one = read_table(folder / "shift_one.txt", 2)
     shift_off = read_table(folder / "shift_off.txt", 2)
